@@ -4,13 +4,14 @@ SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 VLNGGEN ?= /usr/local/share/ngspice/scripts/vlnggen
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= staircase
 CORNER ?= tt
 
-.PHONY: all cosim test test-measure test-logic signoff sim clean
+.PHONY: all cosim gates test test-measure test-logic signoff sim clean
 
-all: cosim
+all: cosim gates
 
 # sequencer for d_cosim, built by ngspice's Verilator script
 cosim: build/cosim/adc_sequencer_cosim.so
@@ -25,11 +26,23 @@ build/cosim/adc_sequencer_cosim.so: rtl/adc_sequencer.sv rtl/adc_sequencer_cosim
 	test "$$(grep -o 'out_[a-z]*' build/cosim/_obj_dir/outputs.h | tr '\n' ' ')" = "out_high out_low " \
 	  || { echo "cosim: unexpected output port order" >&2; rm -f $@; exit 1; }
 
+# sequencer on kit cells for the power bench, one spice subcircuit
+gates: build/gates/adc_sequencer_gates.spice
+
+build/gates/adc_sequencer_gates.spice: rtl/adc_sequencer.sv scripts/synth.tcl scripts/gates_spice.tcl
+	mkdir -p build/gates
+	yosys -q -l build/gates/yosys.log -c scripts/synth.tcl -- build/gates/adc_sequencer_gates.v \
+	  || { tail -n 30 build/gates/yosys.log; exit 1; }
+	tclsh scripts/gates_spice.tcl build/gates/adc_sequencer_gates.v $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  adc_sequencer_gates > $@
+
 test: test-measure test-logic
 
 test-measure:
 	tclsh tests/endpoint_fit.test
 	tclsh tests/ota_loop.test
+	tclsh tests/sndr.test
+	tclsh tests/offset.test
 
 test-logic:
 	mkdir -p build/logic

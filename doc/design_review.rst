@@ -31,17 +31,18 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
      - every whole-converter bench proves conversion before it prints a figure (rising codes and
        end-point gain 0.9 to 1.1 in the staircase; a 32.5 LSB step in the offset bench; codes checked
        in the power and startup benches)
-     - ``tests/endpoint_fit.test`` (flat, reversed, half-gain and low-gain cases refused); offset,
-       power and startup benches not written yet
+     - ``tests/endpoint_fit.test`` (flat, reversed, half-gain and low-gain cases refused);
+       ``tests/offset.test`` (stuck, half-gain, swapped and dead converters refused); power and
+       startup benches check their codes
    * - Startup inputs of plus and minus 0.25 V sit on code transitions
      - blocking
      - inputs of plus and minus 128.5 LSB, ideal step 257
-     - startup bench, not written yet
+     - startup bench, conversions 3 and 4, at every corner
    * - PMOS switches of the next phase close before NMOS switches of the last one open
      - serious
      - drivers turn on through about 3 ns of delay and off without it, and drive both gates of a
        transmission gate from one node
-     - driver bench at every corner
+     - driver bench at every corner, row break_before_make of the project's configuration
    * - A full-scale sine clips with the offset, and a model without offset misses it
      - serious
      - every SNDR record at -1 dBFS, the model's record with the specification's 4 LSB offset
@@ -49,19 +50,21 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
    * - Stage-gain budget has no room for unequal layout coupling
      - serious
      - Cu of 1200 um2, C3/C4 and C7/C8 routed identically, mean below 0.02 %
-     - stage_gain bench on the extracted array, not written yet
+     - stage_gain bench on the schematic array; the extracted array is not drawn yet and stands in
+       ``signoff/pending``
    * - Offset budget lies inside the spread of a 30-sample estimate
      - serious
      - input pair and PMOS loads of at least 100 um2 each
-     - offset bench, 30 samples in CI and 300 outside, not written yet
+     - offset bench, 30 samples in CI; the 300-sample run is not made yet
    * - The CPU budget left out the model's block benches, faults and gate-level power
      - serious
      - a timed slice first, short benches for faults, the sine bench with its own time limit
-     - whole CI time recorded in the closing note of each change
+     - CPU time of every bench and of the whole CI recorded in the README
    * - Benches measure during start-up conversions
      - serious
      - two lead conversions before the first measured one
-     - staircase bench (conversions 1 and 2 discarded)
+     - staircase, startup, sine and power benches discard conversions 1 and 2; the offset bench
+       starts from a checked operating point
    * - DNL from 4096 sine points cannot resolve 0.5 LSB
      - serious (stretch)
      - code density over at least 2^20 model samples of a slow ramp
@@ -73,4 +76,48 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
    * - Sampling-network budget mis-derived
      - minor
      - 0.4 ns of time-constant variation allowed at ss_cold; input switches of 16/32 um for each unit
-     - tracking bench, not written yet
+     - tracking bench, not written yet (``signoff/pending``)
+
+Second round
+------------
+
+A second reading of the plan found six more faults, each with a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Slow, cold, 3.6 V analog with 1.08 V logic is never run, and a shifter with 30 % margin at
+       ss_cold does not flip there
+     - serious
+     - the crossings include ss at -40 C with 3.6 V and 1.08 V, and ff at 85 C with 3.0 V and 1.32 V
+     - crossing runs not made yet (``signoff/pending``)
+   * - The DAC switch of C1 opening with its summing-node switch leaves up to 100 fC, 3.6 LSB at
+       the input, that depends on D1
+     - serious
+     - at every slot edge the top-plate switches open about 1 ns before the bottom-plate switches,
+       by the late_off flavour of the drivers inside adc_core
+     - driver bench (order_gap_ns); staircase at tt with plain kit buffers in front of adc_core; the
+       run with 0.5 ns of adverse logic skew is not made yet
+   * - Routed logic outputs 3 ns apart pass both slack rows and sample signal-dependent charge
+     - serious
+     - every switch and strobe output from a flip-flop, and a 0.5 ns output window in the flow
+     - not built: the strobes, the CMFB phases and three of the top-plate controls are still gates
+       of two signals (``signoff/pending``)
+   * - Unequal coupling to C1 or C7 misses 0.1 % of gain in cycles that a C3-over-C4 figure never
+       sees
+     - serious
+     - the stage_gain figure is the signed gain error of largest magnitude over cycles 1 to 8
+     - stage_gain bench on the schematic array
+   * - The common-mode loop in slot 0, the lightest load, can oscillate before every conversion
+     - serious
+     - the common-mode margin also covers the slot 0 network
+     - not built yet (``signoff/pending``)
+   * - A gain-boosting loop with 15 degrees of margin rings inside the slot and passes every row
+     - serious
+     - each booster loop is broken at its output in every slot network, row booster_phase_margin
+     - not built yet (``signoff/pending``)

@@ -1,0 +1,315 @@
+switch driver flavours, break-before-make and ordering
+
+* supplies
+vavdd avdd_s 0 {vdd}
+ravdd avdd_s avdd 1
+cavdd avdd 0 5p
+vdvdd dvdd_s 0 {dvdd}
+rdvdd dvdd_s dvdd 1
+cdvdd dvdd 0 2p
+vlogic logic_s 0 {dvdd}
+rlogic logic_s logic 1
+clogic logic 0 2p
+vsig sig_s 0 1.5
+rsig sig_s sig 50
+vfar far_s 0 1.5
+rfar far_s far 50
+
+* logic inputs
+* group o closes at 2 ns, opens at 60 ns and closes again at 119.5 ns, group c closes at 59.5 ns
+* and opens at 120 ns, so each closing input leads the opening one by 0.5 ns
+vo o_s 0 pwl(0 0 2n 0 3n {dvdd} 60n {dvdd} 61n 0 119.5n 0 120.5n {dvdd})
+ro o_s o_in 50
+vc c_s 0 pwl(0 0 59.5n 0 60.5n {dvdd} 120n {dvdd} 121n 0)
+rc c_s c_in 50
+
+* group o: top-plate and bottom-plate flavours
+xbuf_to in_to o_in logic 0 sg13g2_buf_1
+xtop_open in_to on_to onb_to dvdd avdd 0 level_up
+xload_to1 sig far on_to onb_to avdd 0 tgate nn=12 np=24
+xload_to2 sig far on_to onb_to avdd 0 tgate nn=12 np=24
+cwire_to on_to 0 150f
+cwire_tob onb_to 0 150f
+
+* the bottom-plate driver of group o has its own supplies for the energy figure
+vavdd_e avdd_e_s 0 {vdd}
+ravdd_e avdd_e_s avdd_e 1
+cavdd_e avdd_e 0 5p
+vdvdd_e dvdd_e_s 0 {dvdd}
+rdvdd_e dvdd_e_s dvdd_e 1
+cdvdd_e dvdd_e 0 2p
+xbuf_bo in_bo o_in logic 0 sg13g2_buf_1
+xbottom_open in_bo on_bo onb_bo dvdd_e avdd_e 0 level_up late_off=1
+xload_bo1 sig far on_bo onb_bo avdd_e 0 tgate nn=16 np=32
+xload_bo2 sig far on_bo onb_bo avdd_e 0 tgate nn=16 np=32
+cwire_bo on_bo 0 150f
+cwire_bob onb_bo 0 150f
+
+* group c: top-plate, bottom-plate and reset flavours
+xbuf_tc in_tc c_in logic 0 sg13g2_buf_1
+xtop_close in_tc on_tc onb_tc dvdd avdd 0 level_up
+xload_tc1 sig far on_tc onb_tc avdd 0 tgate nn=12 np=24
+xload_tc2 sig far on_tc onb_tc avdd 0 tgate nn=12 np=24
+cwire_tc on_tc 0 150f
+cwire_tcb onb_tc 0 150f
+
+xbuf_bc in_bc c_in logic 0 sg13g2_buf_1
+xbottom_close in_bc on_bc onb_bc dvdd avdd 0 level_up late_off=1
+xload_bc1 sig far on_bc onb_bc avdd 0 tgate nn=16 np=32
+xload_bc2 sig far on_bc onb_bc avdd 0 tgate nn=16 np=32
+cwire_bc on_bc 0 150f
+cwire_bcb onb_bc 0 150f
+
+* outputs swapped as in adc_core: the reset switch opens through the turn-on delay
+xbuf_r in_r c_in logic 0 sg13g2_buf_1
+xreset in_r on_r onb_r dvdd avdd 0 level_up late_on=1
+xload_r sig far onb_r on_r avdd 0 tgate
+cwire_r on_r 0 150f
+cwire_rb onb_r 0 150f
+
+* 1 pf a side, on its own supplies
+vavdd_h avdd_h_s 0 {vdd}
+ravdd_h avdd_h_s avdd_h 1
+cavdd_h avdd_h 0 5p
+vdvdd_h dvdd_h_s 0 {dvdd}
+rdvdd_h dvdd_h_s dvdd_h 1
+cdvdd_h dvdd_h 0 2p
+xbuf_h in_h o_in logic 0 sg13g2_buf_1
+xheavy in_h on_h onb_h dvdd_h avdd_h 0 level_up late_off=1
+cload_h on_h 0 1p
+cload_hb onb_h 0 1p
+
+* threshold replicas
+* a switch device conducts once it passes 100 na per square with 0.1 v across it, its source
+* at the worst signal level (nmos 1.0 v, pmos 2.0 v) and its body where the switch has it
+vgn gn 0 0
+vsn sn 0 1.0
+vdn dn 0 1.1
+xrn dn gn sn 0 sg13_hv_nmos w=8u l=0.45u ng=2 ad=1.52p as=2.72p pd=8.76u ps=17.36u
+vgp gp 0 0
+vsp sp 0 2.0
+vdp dp 0 1.9
+xrp dp gp sp avdd sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=19.04u ps=28.24u
+
+.control
+save v(in_to) v(on_to) v(onb_to) v(in_bo) v(on_bo) v(onb_bo) v(in_tc) v(on_tc) v(onb_tc)
++ v(in_bc) v(on_bc) v(onb_bc) v(in_r) v(on_r) v(onb_r) v(on_h) v(onb_h)
++ i(vavdd) i(vdvdd) i(vavdd_e) i(vdvdd_e) v(avdd_s) v(dvdd_s) i(vdn) i(vdp)
+
+* a failed measure keeps the value it had, so every one starts at 1e30 and is checked
+
+* gate thresholds
+dc vgn 0 3.6 0.002
+let vth_n = 1e30
+meas dc vth_n when i(vdn)=-1.778e-6 fall=1
+set vthn = "$&vth_n"
+dc vgp 0 3.6 0.002
+let vth_p = 1e30
+meas dc vth_p when i(vdp)=4.0e-6 fall=1
+set vthp = "$&vth_p"
+
+tran 10p 145n
+let vdd = v(avdd_s)[0]
+let dvdd = v(dvdd_s)[0]
+let vh = vdd/2
+let ih = dvdd/2
+let v10 = 0.1*vdd
+let v90 = 0.9*vdd
+
+set names = ( to_n_off1 to_p_off1 bo_n_off1 bo_p_off1 tc_n_on1 tc_p_on1 bc_n_on1 bc_p_on1 )
+set names = ( $names tc_n_off2 tc_p_off2 bc_n_off2 bc_p_off2 to_n_on2 to_p_on2 bo_n_on2 bo_p_on2 )
+set names = ( $names bo_start1 bob_start1 bc_start2 bcb_start2 r_n_open r_p_open )
+set names = ( $names in_tc_r in_bc_r in_r_r on_tc_r onb_tc_f on_bc_r onb_bc_f on_r_r onb_r_f )
+set names = ( $names in_to_f in_bo_f in_r_f on_to_f onb_to_r on_bo_f onb_bo_r on_r_f onb_r_r )
+set names = ( $names in_to_r in_bo_r on_to_r onb_to_f on_bo_r onb_bo_f )
+set names = ( $names on_h_r onb_h_f on_h_f onb_h_r )
+set names = ( $names e_to_f e_to_r e_tob_f e_tob_r e_bo_f e_bo_r e_bob_f e_bob_r )
+set names = ( $names e_h_f e_h_r e_hb_f e_hb_r )
+set names = ( $names idle_a1 idle_d1 idle_a2 idle_d2 q_avdd q_dvdd )
+set flavours = ( to bo h tc bc r )
+foreach s $flavours
+  set names = ( $names on1_$s onb1_$s on2_$s onb2_$s )
+end
+foreach name $names
+  let $name = 1e30
+end
+
+* edge 1: group o opens, group c closes
+meas tran to_n_off1 when v(on_to)=$vthn fall=1 from=59n
+meas tran to_p_off1 when v(onb_to)=$vthp rise=1 from=59n
+meas tran bo_n_off1 when v(on_bo)=$vthn fall=1 from=59n
+meas tran bo_p_off1 when v(onb_bo)=$vthp rise=1 from=59n
+meas tran tc_n_on1 when v(on_tc)=$vthn rise=1 from=59n
+meas tran tc_p_on1 when v(onb_tc)=$vthp fall=1 from=59n
+meas tran bc_n_on1 when v(on_bc)=$vthn rise=1 from=59n
+meas tran bc_p_on1 when v(onb_bc)=$vthp fall=1 from=59n
+
+* edge 2: group c opens, group o closes
+meas tran tc_n_off2 when v(on_tc)=$vthn fall=1 from=119n
+meas tran tc_p_off2 when v(onb_tc)=$vthp rise=1 from=119n
+meas tran bc_n_off2 when v(on_bc)=$vthn fall=1 from=119n
+meas tran bc_p_off2 when v(onb_bc)=$vthp rise=1 from=119n
+meas tran to_n_on2 when v(on_to)=$vthn rise=1 from=119n
+meas tran to_p_on2 when v(onb_to)=$vthp fall=1 from=119n
+meas tran bo_n_on2 when v(on_bo)=$vthn rise=1 from=119n
+meas tran bo_p_on2 when v(onb_bo)=$vthp fall=1 from=119n
+
+* bottom-plate gates leaving their rails
+meas tran bo_start1 when v(on_bo)=$&v90 fall=1 from=59n
+meas tran bob_start1 when v(onb_bo)=$&v10 rise=1 from=59n
+meas tran bc_start2 when v(on_bc)=$&v90 fall=1 from=119n
+meas tran bcb_start2 when v(onb_bc)=$&v10 rise=1 from=119n
+
+* reset switch opening, its nmos gate on onb_r
+meas tran r_n_open when v(onb_r)=$vthn fall=1 from=59n
+meas tran r_p_open when v(on_r)=$vthp rise=1 from=59n
+
+* turn-on at edge 1
+meas tran in_tc_r when v(in_tc)=$&ih rise=1 from=59n
+meas tran in_bc_r when v(in_bc)=$&ih rise=1 from=59n
+meas tran in_r_r when v(in_r)=$&ih rise=1 from=59n
+meas tran on_tc_r when v(on_tc)=$&vh rise=1 from=59n
+meas tran onb_tc_f when v(onb_tc)=$&vh fall=1 from=59n
+meas tran on_bc_r when v(on_bc)=$&vh rise=1 from=59n
+meas tran onb_bc_f when v(onb_bc)=$&vh fall=1 from=59n
+meas tran on_r_r when v(on_r)=$&vh rise=1 from=59n
+meas tran onb_r_f when v(onb_r)=$&vh fall=1 from=59n
+
+* turn-off, edge 1 for group o and edge 2 for the reset flavour
+meas tran in_to_f when v(in_to)=$&ih fall=1 from=59n
+meas tran in_bo_f when v(in_bo)=$&ih fall=1 from=59n
+meas tran in_r_f when v(in_r)=$&ih fall=1 from=119n
+meas tran on_to_f when v(on_to)=$&vh fall=1 from=59n
+meas tran onb_to_r when v(onb_to)=$&vh rise=1 from=59n
+meas tran on_bo_f when v(on_bo)=$&vh fall=1 from=59n
+meas tran onb_bo_r when v(onb_bo)=$&vh rise=1 from=59n
+meas tran on_r_f when v(on_r)=$&vh fall=1 from=119n
+meas tran onb_r_r when v(onb_r)=$&vh rise=1 from=119n
+
+* group o and the 1 pf driver, both edges
+meas tran in_to_r when v(in_to)=$&ih rise=1 from=119n
+meas tran in_bo_r when v(in_bo)=$&ih rise=1 from=119n
+meas tran on_to_r when v(on_to)=$&vh rise=1 from=119n
+meas tran onb_to_f when v(onb_to)=$&vh fall=1 from=119n
+meas tran on_bo_r when v(on_bo)=$&vh rise=1 from=119n
+meas tran onb_bo_f when v(onb_bo)=$&vh fall=1 from=119n
+meas tran on_h_r when v(on_h)=$&vh rise=1 from=119n
+meas tran onb_h_f when v(onb_h)=$&vh fall=1 from=119n
+meas tran on_h_f when v(on_h)=$&vh fall=1 from=59n
+meas tran onb_h_r when v(onb_h)=$&vh rise=1 from=59n
+
+* 10-90 % edges
+meas tran e_to_f trig v(on_to) val=$&v90 fall=1 td=59n targ v(on_to) val=$&v10 fall=1 td=59n
+meas tran e_tob_r trig v(onb_to) val=$&v10 rise=1 td=59n targ v(onb_to) val=$&v90 rise=1 td=59n
+meas tran e_to_r trig v(on_to) val=$&v10 rise=1 td=119n targ v(on_to) val=$&v90 rise=1 td=119n
+meas tran e_tob_f trig v(onb_to) val=$&v90 fall=1 td=119n targ v(onb_to) val=$&v10 fall=1 td=119n
+meas tran e_bo_f trig v(on_bo) val=$&v90 fall=1 td=59n targ v(on_bo) val=$&v10 fall=1 td=59n
+meas tran e_bob_r trig v(onb_bo) val=$&v10 rise=1 td=59n targ v(onb_bo) val=$&v90 rise=1 td=59n
+meas tran e_bo_r trig v(on_bo) val=$&v10 rise=1 td=119n targ v(on_bo) val=$&v90 rise=1 td=119n
+meas tran e_bob_f trig v(onb_bo) val=$&v90 fall=1 td=119n targ v(onb_bo) val=$&v10 fall=1 td=119n
+meas tran e_h_f trig v(on_h) val=$&v90 fall=1 td=59n targ v(on_h) val=$&v10 fall=1 td=59n
+meas tran e_hb_r trig v(onb_h) val=$&v10 rise=1 td=59n targ v(onb_h) val=$&v90 rise=1 td=59n
+meas tran e_h_r trig v(on_h) val=$&v10 rise=1 td=119n targ v(on_h) val=$&v90 rise=1 td=119n
+meas tran e_hb_f trig v(onb_h) val=$&v90 fall=1 td=119n targ v(onb_h) val=$&v10 fall=1 td=119n
+
+* idle current in both states, and the charge of one opening and one closing of xbottom_open
+meas tran idle_a1 avg i(vavdd) from=45n to=58n
+meas tran idle_d1 avg i(vdvdd) from=45n to=58n
+meas tran idle_a2 avg i(vavdd) from=105n to=118n
+meas tran idle_d2 avg i(vdvdd) from=105n to=118n
+meas tran q_avdd integ i(vavdd_e) from=50n to=145n
+meas tran q_dvdd integ i(vdvdd_e) from=50n to=145n
+
+* settled levels in both states
+foreach s $flavours
+  meas tran on1_$s find v(on_$s) at=58n
+  meas tran onb1_$s find v(onb_$s) at=58n
+  meas tran on2_$s find v(on_$s) at=118n
+  meas tran onb2_$s find v(onb_$s) at=118n
+end
+
+let ran = ($vthn lt 1e29) & ($vthp lt 1e29)
+foreach name $names
+  if $name gt 1e29
+    echo "measure $name did not run"
+    let ran = 0
+  end
+end
+
+* group o is closed at 58 ns and open at 118 ns, group c the reverse
+let switched = time[length(time) - 1] gt 144.9n
+foreach s to bo h
+  let switched = switched & (on1_$s gt 0.95*vdd) & (onb1_$s lt 0.05*vdd)
+  let switched = switched & (on2_$s lt 0.05*vdd) & (onb2_$s gt 0.95*vdd)
+end
+foreach s tc bc r
+  let switched = switched & (on1_$s lt 0.05*vdd) & (onb1_$s gt 0.95*vdd)
+  let switched = switched & (on2_$s gt 0.95*vdd) & (onb2_$s lt 0.05*vdd)
+end
+
+if (ran & switched)
+  * worst of the eight opening and closing pairs, closing inputs 0.5 ns early
+  let open_to1 = max(to_n_off1, to_p_off1)
+  let open_bo1 = max(bo_n_off1, bo_p_off1)
+  let close_tc1 = min(tc_n_on1, tc_p_on1)
+  let close_bc1 = min(bc_n_on1, bc_p_on1)
+  let open_tc2 = max(tc_n_off2, tc_p_off2)
+  let open_bc2 = max(bc_n_off2, bc_p_off2)
+  let close_to2 = min(to_n_on2, to_p_on2)
+  let close_bo2 = min(bo_n_on2, bo_p_on2)
+  let gap1 = min(close_tc1, close_bc1) - max(open_to1, open_bo1)
+  let gap2 = min(close_to2, close_bo2) - max(open_tc2, open_bc2)
+  let bbm_gap_ns = min(gap1, gap2)*1e9
+
+  * top-plate gate fully off to the first bottom-plate gate leaving its rail, same input edge
+  let order1 = min(bo_start1, bob_start1) - open_to1
+  let order2 = min(bc_start2, bcb_start2) - open_tc2
+  let order_gap_ns = min(order1, order2)*1e9
+
+  * top-plate and bottom-plate switches fully closed to the first reset device turning off
+  let closed1 = max(max(tc_n_on1, tc_p_on1), max(bc_n_on1, bc_p_on1))
+  let reset_gap_ns = (min(r_n_open, r_p_open) - closed1)*1e9
+
+  let turn_on_top_ns = (max(on_tc_r, onb_tc_f) - in_tc_r)*1e9
+  let turn_on_bottom_ns = (max(on_bc_r, onb_bc_f) - in_bc_r)*1e9
+  let turn_on_reset_ns = (max(on_r_r, onb_r_f) - in_r_r)*1e9
+  let turn_off_top_ns = (max(on_to_f, onb_to_r) - in_to_f)*1e9
+  let turn_off_bottom_ns = (max(on_bo_f, onb_bo_r) - in_bo_f)*1e9
+  let turn_off_reset_ns = (max(on_r_f, onb_r_r) - in_r_f)*1e9
+
+  let edge_to = max(max(e_to_f, e_to_r), max(e_tob_f, e_tob_r))
+  let edge_bo = max(max(e_bo_f, e_bo_r), max(e_bob_f, e_bob_r))
+  let edge_ns = max(edge_to, edge_bo)*1e9
+  let edge_1pf_ns = max(max(e_h_f, e_h_r), max(e_hb_f, e_hb_r))*1e9
+
+  let skew_to = max(abs(on_to_f - onb_to_r), abs(on_to_r - onb_to_f))
+  let skew_bo = max(abs(on_bo_f - onb_bo_r), abs(on_bo_r - onb_bo_f))
+  let skew_h = max(abs(on_h_f - onb_h_r), abs(on_h_r - onb_h_f))
+  let skew_ns = max(max(skew_to, skew_bo), skew_h)*1e9
+
+  * five drivers on the shared supplies
+  let energy_toggle_pj = -(q_avdd*vdd + q_dvdd*dvdd)/2*1e12
+  let idle_na = -max(idle_a1 + idle_d1, idle_a2 + idle_d2)/5*1e9
+
+  echo "vth_n_v = $vthn"
+  echo "vth_p_v = $vthp"
+  echo "bbm_gap_ns = $&bbm_gap_ns"
+  echo "order_gap_ns = $&order_gap_ns"
+  echo "reset_gap_ns = $&reset_gap_ns"
+  echo "turn_on_top_ns = $&turn_on_top_ns"
+  echo "turn_on_bottom_ns = $&turn_on_bottom_ns"
+  echo "turn_on_reset_ns = $&turn_on_reset_ns"
+  echo "turn_off_top_ns = $&turn_off_top_ns"
+  echo "turn_off_bottom_ns = $&turn_off_bottom_ns"
+  echo "turn_off_reset_ns = $&turn_off_reset_ns"
+  echo "edge_ns = $&edge_ns"
+  echo "edge_1pf_ns = $&edge_1pf_ns"
+  echo "skew_ns = $&skew_ns"
+  echo "energy_toggle_pj = $&energy_toggle_pj"
+  echo "idle_na = $&idle_na"
+else
+  echo "no figures: a driver did not switch or a measure did not run"
+end
+.endc
+
+.end

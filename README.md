@@ -9,6 +9,20 @@ the feedback factor stays at 1/2, cycles 1 and 2 carry no sampling load, and the
 reused capacitors. Every analog device is sg13_hv on the 3.3 V supply; the sequencer and correction logic is
 synthesisable SystemVerilog for sg13g2_stdcell at 1.2 V.
 
+```
+             vrefp vrefn vcm                      ibias
+               |     |    |                         |
+ vinp ---+--[ mdac_array: C1..C4, C7, C8 ]==[ ota ]--+-- bias (mirrors, vcmi replica)
+ vinn ---+       | top plates   | bottom plates  |
+         |       +--------------+----------------+---> flash comparators (3)
+         +--> sub-ADC mux ---> sub-ADC comparators (2)          |
+                      ^               |                         |
+                      |          level_down (5)           level_down
+   27 switch drivers (level_up) <----+---------------------------+
+                      ^               v
+                 adc_sequencer (1.2 V): slots, strobes, correction --> data[9:0], data_valid
+```
+
 ## Blocks
 
 | Block | Source | Content |
@@ -17,8 +31,8 @@ synthesisable SystemVerilog for sg13g2_stdcell at 1.2 V.
 | ota | `cells/ota.spice` (level above `ota_core`, `booster_n`, `booster_p`, `cmfb`) | telescopic cascode, complementary gain boosters, switched-capacitor CMFB |
 | bias | `cells/bias.spice` | cascode mirrors from the 10 uA bench current, vcmi replica |
 | comparator | `cells/comparator.spice` | dynamic latch with input and reference pairs and an SR latch; threshold set by the width ratio |
-| level_up, level_down | `cells/level_up.spice`, `cells/level_down.spice` | 1.2 V to 3.3 V shifter with a break-before-make switch driver; 3.3 V to 1.2 V inverter |
-| adc_core | `cells/adc_core.spice` | the analog core one level up: array, OTA, bias, five comparators, sub-ADC multiplexer, 26 drivers, five down-shifters, reference decoupling |
+| level_up, level_down | `cells/level_up.spice`, `cells/level_down.spice` | 1.2 V to 3.3 V shifter and switch driver that turns on through an RC delay and off without it; a late_off flavour opens bottom-plate switches about 1 ns after the top plates, and a late_on flavour holds the OTA reset until the feedback switches have closed; 3.3 V to 1.2 V inverter |
+| adc_core | `cells/adc_core.spice` | the analog core one level up: array, OTA, bias, five comparators, sub-ADC multiplexer, 27 drivers, five down-shifters, reference decoupling |
 | adc_sequencer | `rtl/adc_sequencer.sv` | slot counter, switch phases, comparator strobes, error correction, output register |
 
 ## Ports of adc_core with its sequencer
@@ -44,22 +58,24 @@ means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the sequencer into a d_cosim library with Verilator (`build/cosim/`) |
-| `make test` | the project's own tests: end-point fit cases, lint and the self-checking logic bench |
+| `make all` | builds the sequencer into a d_cosim library with Verilator (`build/cosim/`) and into a gate netlist on sg13g2_stdcell with Yosys (`build/gates/`) |
+| `make sim` | the main job: one staircase conversion run at tt through the whole converter, printing its 16 codes and the error figure |
+| `make test` | the project's own tests: the measurement scripts against known cases, lint and the self-checking logic bench |
+| `make sim BENCH=sine CORNER=tt` | any bench at one corner |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
-| `make sim BENCH=staircase CORNER=tt` | one bench at one corner while designing |
-| `.ci/run` | the whole CI: packages, build, `make test`, the open items and `signoff run` |
+| `.ci/run` | the whole CI: packages, build, `make test`, the open items and `signoff run`, then its wall and CPU time |
 
 The test command is `make test`.
 
 ## Results
 
-Figures come from the runs named beside them. Rows not listed are open and stand in `signoff/pending`.
+RESULTS_TABLE
 
-| Row | Limit | Figure | Source | Run |
-|---|---|---|---|---|
+## Simulation cost
+
+COST_TABLE
 
 ## Open items
 
 `signoff/pending` lists every row and part of the specification that is not met or not built, with its
-reason. CI prints it.
+reason and best figure. CI prints it.
