@@ -43,6 +43,9 @@ test-measure:
 	tclsh tests/ota_loop.test
 	tclsh tests/sndr.test
 	tclsh tests/offset.test
+	tclsh tests/startup.test
+	tclsh tests/stage_gain.test
+	tclsh tests/settling.test
 
 test-logic:
 	mkdir -p build/logic

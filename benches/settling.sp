@@ -3,7 +3,6 @@ settling: residue settling error of amplify slots 1 and 3, against the same slot
 .include $ROOT/cells/ota.spice
 .include $ROOT/cells/adc_core.spice
 
-.param lsb = {2.0/1024}
 .param vcm_in = 1.5
 .param vin_full = 0.96
 .param vin_step = 0.8175
@@ -74,7 +73,6 @@ xb_c7_out c7_out q_c78_top_cmi dvdd 0 sg13g2_buf_1
 * conversion starts at 400 ns with slot 0; its slot 3 runs from 700 ns and is held the same way
 * from 800 ns to the end. c7, c8 and the dac bus are held at vcmi, the outputs and vcm until
 * 2 ns, so that they start from a defined charge.
-* slot k's residue error is divided by 2^k to refer it to the input.
 vcmfb_a l_cmfb_a 0 pwl(0 {dvdd} 50n {dvdd} 51n 0 100n 0 101n {dvdd} 150n {dvdd} 151n 0 400n 0
 + 401n {dvdd} 450n {dvdd} 451n 0 500n 0 501n {dvdd} 550n {dvdd} 551n 0 600n 0 601n {dvdd} 650n
 + {dvdd} 651n 0 700n 0 701n {dvdd} 750n {dvdd} 751n 0)
@@ -146,90 +144,50 @@ rc7_dac l_c7_dac q_c7_dac 50
 * reltol 1e-4 moved each error by under 3 uV at the residue and cost twice as much
 option reltol=1e-3
 tran 5n 950n
-let residue = v(xcore.outp) - v(xcore.outn)
-let common = (v(xcore.outp) + v(xcore.outn))/2
-let lsb = 2.0/1024
+set numdgt=10
+echo "* settling bench readings" > settling.txt
+let stop_time = time[length(time) - 1]
+print stop_time >> settling.txt
 
-* slot numbers, input referral, and the settled residues expected
-let slot = vector(2)*0
-let slot[0] = 1
-let slot[1] = 3
-let scale = vector(2)*0
-let scale[0] = 2
-let scale[1] = 8
+* both outputs of slots 1 and 3 at the slot start, at its normal end and twice in the hold,
+* interpolated between the nearest points; scripts/settling.tcl takes the errors
 let begin = vector(2)*0
 let begin[0] = 100e-9
 let begin[1] = 700e-9
-let ideal_start = vector(2)*0
-let ideal_start[1] = 0.27
-let ideal = vector(2)*0
-let ideal[0] = 0.92
-let ideal[1] = -0.46
-
-let error_lsb = 0
-let valid = 1
-if time[length(time) - 1] < 949e-9
-  echo "the transient stopped early"
-  let valid = 0
-end
+let after = vector(4)*0
+let after[1] = 100e-9
+let after[2] = 170e-9
+let after[3] = 245e-9
 foreach c 0 1
-  let k = slot[$c]
-  let target = ideal[$c]
-  let refer = scale[$c]*lsb
-
-  * residue at the slot start, at its normal end and twice in the hold, interpolated between the
-  * nearest points
-  let moment = vector(4)*0
-  let moment[0] = begin[$c]
-  let moment[1] = begin[$c] + 100e-9
-  let moment[2] = begin[$c] + 170e-9
-  let moment[3] = begin[$c] + 245e-9
-  let value = vector(4)*0
-  let level = vector(4)*0
-  let ran = 1
-  foreach m 0 1 2 3
-    let n = mean(time lt moment[$m])*length(time) - 1
-    if n < 0 or n > length(time) - 2
-      let ran = 0
-    else
-      let w = (moment[$m] - time[n])/(time[n + 1] - time[n])
-      let value[$m] = residue[n] + (residue[n + 1] - residue[n])*w
-      let level[$m] = common[n] + (common[n + 1] - common[n])*w
-    end
-  end
-
-  if ran = 0
-    echo "slot $&k: the run ended early"
-    let valid = 0
+  if $c = 0
+    set slot = 1
   else
-    let r_start = value[0]
-    let r_end = value[1]
-    let r_held = value[3]
-    let error = abs(r_end - r_held)/refer
-    let tail = abs(r_held - value[2])/refer
-    let cm_end = level[1]
-    echo "slot $&k: residue $&r_end V at the slot end, $&r_held V held, common mode $&cm_end V, error $&error LSB"
-    if vecmin(level[1,3]) < 1.2 or vecmax(level[1,3]) > 1.8
-      echo "slot $&k: output common mode outside 1.2 V to 1.8 V"
-      let valid = 0
+    set slot = 3
+  end
+  foreach m 0 1 2 3
+    if $m = 0
+      set moment = start
     end
-    if abs(r_held - target) > 0.025 or abs(r_held - r_start) < abs(target - ideal_start[$c])/2
-      echo "slot $&k: the residue did not reach $&target V"
-      let valid = 0
+    if $m = 1
+      set moment = end
     end
-    if tail > 0.02
-      echo "slot $&k: the held residue still moves by $&tail LSB"
-      let valid = 0
+    if $m = 2
+      set moment = held_early
     end
-    if error > error_lsb
-      let error_lsb = error
+    if $m = 3
+      set moment = held
+    end
+    let instant = begin[$c] + after[$m]
+    let n = mean(time lt instant)*length(time) - 1
+    if n < 0 or n > length(time) - 2
+      echo "slot $slot: the run ended before its $moment reading"
+    else
+      let w = (instant - time[n])/(time[n + 1] - time[n])
+      let outp_{$slot}_{$moment} = v(xcore.outp)[n] + (v(xcore.outp)[n + 1] - v(xcore.outp)[n])*w
+      let outn_{$slot}_{$moment} = v(xcore.outn)[n] + (v(xcore.outn)[n + 1] - v(xcore.outn)[n])*w
+      print outp_{$slot}_{$moment} outn_{$slot}_{$moment} >> settling.txt
     end
   end
-end
-if valid = 1
-  echo "error_lsb = $&error_lsb"
-else
-  echo "no figure"
 end
 .endc
 .end

@@ -187,10 +187,8 @@ setplot const
 let vcm_in = 1.5
 let spread = 4e-3
 let offset = 0
-let output = vector(18)*0
-let common = vector(18)*0
-let ran = 1
-let valid = 1
+set numdgt=10
+echo "* stage_gain bench readings" > stage_gain.txt
 
 * offset probe, zero input, loose tolerance
 * with every decision at zero the residue of cycle 8 is 256 times the input plus the offset, so
@@ -202,10 +200,12 @@ tran 5n 300.5n
 let residue = v(outp) - v(outn)
 let n = mean(time lt 300e-9)*length(time) - 1
 if n < 0 or n > length(time) - 2
-  let const.ran[0] = 0
+  echo "the offset probe stopped early"
 else
   let w = (300e-9 - time[n])/(time[n + 1] - time[n])
   let const.offset[0] = (residue[n] + (residue[n + 1] - residue[n])*w)/4
+  let probe_offset = const.offset
+  print probe_offset >> stage_gain.txt
 end
 
 * the two inputs, one run each from the same operating point, so that everything but the input
@@ -215,21 +215,20 @@ end
 option reltol=1e-4 abstol=1e-12 vntol=1e-6
 foreach run 0 1
   if $run = 0
+    set case = a
     let vp_set = vcm_in - offset/2 + spread/4
     let vn_set = vcm_in + offset/2 - spread/4
   else
+    set case = b
     let vp_set = vcm_in - offset/2 - spread/4
     let vn_set = vcm_in + offset/2 + spread/4
   end
   alter vinp dc = $&vp_set
   alter vinn dc = $&vn_set
   tran 5n 900.5n
-  let difference = v(outp) - v(outn)
-  let sum = v(outp) + v(outn)
-  let input = v(vinp) - v(vinn)
 
-  * the input at the sampling edge, then each residue at the edge that ends its slot,
-  * interpolated between the two nearest points
+  * the input at the sampling edge, then both outputs at the edge that ends each slot,
+  * interpolated between the two nearest points; scripts/stage_gain.tcl takes the gains
   foreach k 0 1 2 3 4 5 6 7 8
     let edge = ($k + 1)*100e-9
     if $k = 0
@@ -237,64 +236,18 @@ foreach run 0 1
     end
     let n = mean(time lt edge)*length(time) - 1
     if n < 0 or n > length(time) - 2
-      let const.ran[0] = 0
+      echo "run $case stopped before slot $k ended"
     else
       let w = (edge - time[n])/(time[n + 1] - time[n])
-      let index = 9*$run + $k
       if $k = 0
-        let const.output[index] = input[n] + (input[n + 1] - input[n])*w
+        let vinp_{$case} = v(vinp)[n] + (v(vinp)[n + 1] - v(vinp)[n])*w
+        let vinn_{$case} = v(vinn)[n] + (v(vinn)[n + 1] - v(vinn)[n])*w
+        print vinp_{$case} vinn_{$case} >> stage_gain.txt
       else
-        let const.output[index] = difference[n] + (difference[n + 1] - difference[n])*w
-        let const.common[index] = (sum[n] + (sum[n + 1] - sum[n])*w)/2
+        let outp_{$case}_{$k} = v(outp)[n] + (v(outp)[n + 1] - v(outp)[n])*w
+        let outn_{$case}_{$k} = v(outn)[n] + (v(outn)[n + 1] - v(outn)[n])*w
+        print outp_{$case}_{$k} outn_{$case}_{$k} >> stage_gain.txt
       end
-    end
-  end
-end
-setplot const
-
-* outputs within +-0.5 V of vcm a side and common mode within 1.2 V to 1.8 V at every reading
-let swing = 0
-foreach index 1 2 3 4 5 6 7 8 10 11 12 13 14 15 16 17
-  let side = abs(common[$index] - vcm_in) + abs(output[$index])/2
-  if side > swing
-    let swing = side
-  end
-  if common[$index] < 1.2 or common[$index] > 1.8
-    let valid = 0
-  end
-end
-if ran = 0
-  echo "a measure did not run: no figure"
-else
-  echo "offset at the input $&offset V, widest output excursion $&swing V a side"
-  if valid = 0
-    echo "output common mode outside 1.2 V to 1.8 V: no figure"
-  end
-  if valid = 1 and swing > 0.5
-    let valid = 0
-    echo "an output left vcm +-0.5 V: no figure"
-  end
-  if valid = 1 and abs(output[0] - output[9]) < spread/2
-    let valid = 0
-    echo "the two inputs are not apart: no figure"
-  end
-  if valid = 1
-    let error_pct = 0
-    foreach k 1 2 3 4 5 6 7 8
-      let gain = (output[$k] - output[9 + $k])/(output[$k - 1] - output[8 + $k])
-      let error = (gain/2 - 1)*100
-      echo "cycle $k: gain $&gain, error $&error %"
-      if gain < 1 or gain > 3
-        let valid = 0
-      end
-      if abs(error) > abs(error_pct)
-        let error_pct = error
-      end
-    end
-    if valid = 1
-      echo "error_pct = $&error_pct"
-    else
-      echo "a cycle did not amplify: no figure"
     end
   end
 end

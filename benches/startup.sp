@@ -20,24 +20,10 @@ rinn inn_src vinn 50
 .control
 tran 5n 4.45u
 
-* a measure that fails leaves its sentinel
-let code_03 = -1
-let valid_03 = -1
-let code_04 = -1
-let valid_04 = -1
+* code and valid in the middle of conversions 3 and 4, read by scripts/startup.tcl
 meas tran code_03 find v(code) at=3410n
 meas tran valid_03 find v(valid) at=3410n
 meas tran code_04 find v(code) at=4410n
 meas tran valid_04 find v(valid) at=4410n
-echo "conversion 3: code $&code_03, valid $&valid_03"
-echo "conversion 4: code $&code_04, valid $&valid_04"
-if valid_03 > 0.5 and valid_04 > 0.5 and code_03 >= 0 and code_04 >= 0
-  let step = code_03 - code_04
-  let error = abs(step - 257)
-  echo "step_codes = $&step"
-  echo "error_lsb = $&error"
-else
-  echo "no valid result in conversion 3 or 4: no figure"
-end
 .endc
 .end

@@ -39,3 +39,30 @@ showed it.
        reported by the simulator
      - not used. Gear with reltol 1e-3 and a charge tolerance of 0.1 fC is kept; it roughly halves
        the Newton iterations against the default 0.01 fC and gave the same 16 staircase codes
+   * - Power bench at tt with the sequencer on kit cells: 'timestep too small' at 450 ns to 650 ns,
+       at clock edges, under every tolerance tried (reltol 1e-4 and 1e-3, charge tolerance, step
+       limits, rshunt); the logic alone on kit cells stops as well, at 41 ns with unloaded outputs
+       and at 500 ns with 10 fF on each
+     - not found; the stops follow the kit flip-flops' clock edges, and a copy with the falling-edge
+       register clocked straight from clk ran through 0.7 us
+     - open. The power row stands in ``signoff/pending``; the same bench with the co-simulated
+       sequencer gives the analog supply's figure
+   * - Supply power at tt, with the co-simulated sequencer, over conversions 3 and 4: 3.52 mW from
+       avdd, over the 3.5 mW limit before the logic is counted
+     - the 27 drivers. The driver bench reads 14 pJ a transition with its load, and a conversion
+       makes about 140 driver transitions, so the drivers take about 2 mW against a budget of
+       0.35 mW. The slow RC node into the sense inverter and drive stages sized for 1 pF on every
+       control, the CMFB phases included, are the cause
+     - open: drivers sized to their loads, and a sense stage that does not conduct through the
+       delay ramp
+   * - Slow cold corner (ss, -40 C, 3.0 V): the startup bench stops with 'timestep too small' at
+       1.19 us, the settling bench finds no operating point, while the staircase runs through
+     - at the stop the OTA outputs sit near 0.7 V, below the 0.9 V to 2.1 V headroom of the plan, and
+       the tails of the p-cascode boosters are slewing; the operating point at ss_cold takes about
+       100 times the iterations of tt. The cause is not isolated yet
+     - open, with the corner work on the OTA and its boosters
+   * - Fast cold corner (ff, -40 C, 3.6 V): the staircase stops with 'timestep too small' at 0.47 us,
+       21 ns into slot 1 of the first conversion, while the startup bench at the same corner runs
+       through
+     - not isolated
+     - open

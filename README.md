@@ -69,11 +69,64 @@ The test command is `make test`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (cells/*.spice with estimated wire loads, kit models at the
+corner); nothing is extracted or modelled yet. The runs are named in the last column:
+
+- **S1**: `signoff run signoff/cyclic_adc.toml -j 5` on the working tree of commit d1559bd, 2026-12-22
+  (four corners, 30 mismatch samples for offset and stage_gain);
+- **D1**: `benches/driver.sp` at each corner, 2026-12-22, the same circuit run directly in ngspice (the
+  bench entered sign-off one commit later, after its transmission gate got its own cell file);
+- **W1**: `benches/sine.sp` at tt, 2026-12-22, run directly in ngspice and measured with
+  `scripts/sndr.tcl`;
+- **P1**: `benches/power.sp` at tt with `benches/converter.inc` (the co-simulated sequencer) in place of
+  the gate netlist, 2026-12-22, a diagnostic run that is not part of CI.
+
+| Row | Limit | Figure | Status | Run |
+|---|---|---|---|---|
+| staircase | at most 2 LSB, every corner | 0 LSB at tt, ss_cold and ss_hot (all 16 codes ideal); ff_cold stops at 0.47 us with a timestep too small | open at ff_cold | S1 |
+| offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | mean -0.004 LSB, sigma 0.61 LSB, -1.84 to +1.83 LSB | met | S1 |
+| gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | schematic array: mean -0.003 %, sigma 0.021 %, -0.067 to +0.061 % | met on the schematic; the extracted array is not drawn yet | S1 |
+| ota_gain | at least 80 dB, every corner | 111.7 dB (ss_hot) to 115.3 dB (ff_cold) | met | S1 |
+| phase_margin | at least 60 degrees, worst slot network | 86.8 (ff_cold) to 89.8 degrees | met | S1 |
+| cm_phase_margin | at least 45 degrees, worst slot network | 101.3 (ff_cold) to 109.0 degrees; slot 0 network not yet included | met | S1 |
+| booster_phase_margin | at least 45 degrees | not printed: the booster loops are not broken yet | open | S1 |
+| settling | at most 0.25 LSB, every corner | 0.0003 LSB (tt), 0.0033 LSB (ss_hot), 0.0003 LSB (ff_cold); no operating point at ss_cold | open at ss_cold | S1 |
+| startup | at most 1 LSB, every corner | 0 LSB (step 257) at tt, ss_hot and ff_cold; ss_cold stops at 1.19 us | open at ss_cold | S1 |
+| sine | at least 56 dB, tt | 61.9 dB (31 points, -1 dBFS) | met | S1 (W1 the same) |
+| power | at most 3.5 mW, tt | the gate-level run stops at 0.45 us; avdd alone with co-simulated logic 3.52 mW | open | S1, P1 |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | S1 |
+| break_before_make (project row) | at least 1.5 ns, every corner | 1.79 ns (ff_cold) to 2.64 ns (ss_hot) | met | D1 |
+| agreement, sndr, dnl_stretch | | the model is not written | open | |
+| flow_setup, flow_hold, flow_violations | | the flow is not set up | open | |
+
+The driver bench also prints the order gap from a top-plate switch fully off to the first bottom-plate
+gate leaving its rail, 0.67 ns (tt) to 0.81 ns (ss_cold), and the closing gap before the OTA reset opens,
+0.37 ns (ff_cold) to 1.08 ns (ss_cold), both with no skew between the logic outputs (D1).
 
 ## Simulation cost
 
-COST_TABLE
+Whole-converter benches use gear integration with reltol 1e-3, a charge tolerance of 0.1 fC, abstol
+10 pA and vntol 10 uV (`benches/converter.inc`); `doc/failures.rst` lists the settings that stopped.
+With them the staircase ran at 65 CPU-seconds per simulated microsecond at tt and the sine at 64, both
+with five to eight other simulations sharing the eight cores of the machine. The ideal codes of the
+staircase at tt were the same under the default charge tolerance.
+
+| Bench | Simulated | CPU per run | Runs in CI |
+|---|---|---|---|
+| staircase | 18.45 us | 1200 s at tt | 4 corners |
+| startup | 4.45 us | 260 to 300 s at tt | 4 corners |
+| sine | 33.45 us | 2144 s | tt |
+| offset | 1.03 us | 64 s a sample | 30 samples at tt |
+| power | 4.5 us | gate netlist: about 520 s/us until it stops; co-simulated logic: 273 s | tt |
+| stage_gain | two conversions | 37 to 42 s a sample | 30 samples at tt |
+| settling | 0.95 us | 55 to 72 s; 300 s at ss_cold, where it fails | 4 corners |
+| ota_loop | AC, eight networks | about 260 s | 4 corners, and 4 more for its fault |
+| driver | 145 ns | 21 s | 4 corners |
+| logic | zero-delay Icarus | 1 s | once |
+
+S1 used 11,950 CPU-seconds (199 CPU-minutes) in all, faults included, and 66 minutes of wall time with
+five jobs on the eight cores, other simulations running beside it. CI prints its own wall and CPU time
+on its last line.
 
 ## Open items
 
