@@ -30,6 +30,7 @@ synthesisable SystemVerilog for sg13g2_stdcell at 1.2 V.
 | mdac_array | `cells/mdac_array.spice` | C1 = 4 Cu, C2 = 2 Cu, C3 = C4 = C7 = C8 = Cu a side, Cu = 1200 um2 of cap_cmim; transmission-gate switches scaled with their capacitors; DAC bus; OTA reset switch |
 | ota | `cells/ota.spice` (level above `ota_core`, `booster_n`, `booster_p`, `cmfb`) | telescopic cascode, complementary gain boosters, switched-capacitor CMFB |
 | bias | `cells/bias.spice` | cascode mirrors from the 10 uA bench current, vcmi replica |
+| tgate | `cells/tgate.spice` | transmission gate of 4 um fingers, NMOS and PMOS finger counts as parameters |
 | comparator | `cells/comparator.spice` | dynamic latch with input and reference pairs and an SR latch; threshold set by the width ratio |
 | level_up, level_down | `cells/level_up.spice`, `cells/level_down.spice` | 1.2 V to 3.3 V shifter and switch driver that turns on through an RC delay and off without it; a late_off flavour opens bottom-plate switches about 1 ns after the top plates, and a late_on flavour holds the OTA reset until the feedback switches have closed; 3.3 V to 1.2 V inverter |
 | adc_core | `cells/adc_core.spice` | the analog core one level up: array, OTA, bias, five comparators, sub-ADC multiplexer, 27 drivers, five down-shifters, reference decoupling |
@@ -78,6 +79,8 @@ corner); nothing is extracted or modelled yet. The runs are named in the last co
   bench entered sign-off one commit later, after its transmission gate got its own cell file);
 - **W1**: `benches/sine.sp` at tt, 2026-12-22, run directly in ngspice and measured with
   `scripts/sndr.tcl`;
+- **CI1**: the whole of CI on a clean clone of commit 1c46cfa, 2026-12-22, which repeated every figure of
+  S1 and gave the driver bench's figures under sign-off;
 - **P1**: `benches/power.sp` at tt with `benches/converter.inc` (the co-simulated sequencer) in place of
   the gate netlist, 2026-12-22, a diagnostic run that is not part of CI.
 
@@ -95,7 +98,7 @@ corner); nothing is extracted or modelled yet. The runs are named in the last co
 | sine | at least 56 dB, tt | 61.9 dB (31 points, -1 dBFS) | met | S1 (W1 the same) |
 | power | at most 3.5 mW, tt | the gate-level run stops at 0.45 us; avdd alone with co-simulated logic 3.52 mW | open | S1, P1 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | S1 |
-| break_before_make (project row) | at least 1.5 ns, every corner | 1.79 ns (ff_cold) to 2.64 ns (ss_hot) | met | D1 |
+| break_before_make (project row) | at least 1.5 ns, every corner | 1.79 ns (ff_cold) to 2.64 ns (ss_hot) | met | D1, CI1 |
 | agreement, sndr, dnl_stretch | | the model is not written | open | |
 | flow_setup, flow_hold, flow_violations | | the flow is not set up | open | |
 
@@ -108,8 +111,9 @@ gate leaving its rail, 0.67 ns (tt) to 0.81 ns (ss_cold), and the closing gap be
 Whole-converter benches use gear integration with reltol 1e-3, a charge tolerance of 0.1 fC, abstol
 10 pA and vntol 10 uV (`benches/converter.inc`); `doc/failures.rst` lists the settings that stopped.
 With them the staircase ran at 65 CPU-seconds per simulated microsecond at tt and the sine at 64, both
-with five to eight other simulations sharing the eight cores of the machine. The ideal codes of the
-staircase at tt were the same under the default charge tolerance.
+with five to eight other simulations sharing the eight cores of the machine. The staircase at tt gave
+the same 16 ideal codes under the default charge tolerance (124 s/us) and under reltol 1e-4 with the
+default tolerances (244 s/us), both run directly in ngspice on 2026-12-22.
 
 | Bench | Simulated | CPU per run | Runs in CI |
 |---|---|---|---|
@@ -125,8 +129,12 @@ staircase at tt were the same under the default charge tolerance.
 | logic | zero-delay Icarus | 1 s | once |
 
 S1 used 11,950 CPU-seconds (199 CPU-minutes) in all, faults included, and 66 minutes of wall time with
-five jobs on the eight cores, other simulations running beside it. CI prints its own wall and CPU time
-on its last line.
+five jobs on the eight cores, other simulations running beside it. The whole of CI on a clean clone of
+commit 1c46cfa (run CI1, `HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-22, eight cores, nothing else
+running) took 2,787 s of wall time and 10,789 CPU-seconds (180 CPU-minutes), and ended SIGNOFF OPEN with
+both planted faults caught. The sine run alone takes about 36 minutes, so it sets the wall time on a
+machine with many cores; on two cores the CPU time sets it, at about 90 minutes. CI prints its own wall
+and CPU time on its last line.
 
 ## Open items
 
