@@ -132,7 +132,9 @@ S1 used 11,950 CPU-seconds (199 CPU-minutes) in all, faults included, and 66 min
 five jobs on the eight cores, other simulations running beside it. The whole of CI on a clean clone of
 commit 1c46cfa (run CI1, `HOME=$(mktemp -d) CI=true bash .ci/run`, 2026-12-22, eight cores, nothing else
 running) took 2,787 s of wall time and 10,789 CPU-seconds (180 CPU-minutes), and ended SIGNOFF OPEN with
-both planted faults caught. The sine run alone takes about 36 minutes, so it sets the wall time on a
+both planted faults caught. CI on a clean clone of commit aef2e9b (run CI2, the same command and machine)
+ended the same way and took 3,178 s of wall time and 12,159 CPU-seconds (203 CPU-minutes), just over the
+200 CPU-minutes that CI is held to, which stands in `signoff/pending`. The sine run alone takes about 36 minutes, so it sets the wall time on a
 machine with many cores; on two cores the CPU time sets it, at about 90 minutes. CI prints its own wall
 and CPU time on its last line.
 
