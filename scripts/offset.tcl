@@ -14,29 +14,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_readings {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set readings [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} { continue }
-        if {![regexp {^([a-z0-9_]+)\s*=\s*(\S+)$} $line -> name value]} { fail "unparsed line: $line" }
-        if {![string is double -strict $value]} { fail "unreadable value in: $line" }
-        if {$value < -1e29} { fail "measure $name did not run" }
-        if {[dict exists $readings $name]} { fail "$name given twice" }
-        dict set readings $name $value
-    }
-    return $readings
-}
-
-proc reading {readings name} {
-    if {![dict exists $readings $name]} { fail "no reading of $name" }
-    return [dict get $readings $name]
-}
+source [file join [file dirname [info script]] readings.tcl]
 
 proc within {readings name low high} {
     set value [reading $readings $name]
@@ -163,5 +141,5 @@ if {[info script] eq $argv0} {
         if {![info exists ::env(SIGNOFF_DIR)]} { fail "no readings given and SIGNOFF_DIR is not set" }
         set path [file join $::env(SIGNOFF_DIR) offset.txt]
     }
-    puts [format "offset_lsb = %.4f" [estimate [read_readings $path]]]
+    puts [format "offset_lsb = %.4f" [estimate [read_readings $path -1e29]]]
 }

@@ -19,28 +19,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_readings {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set readings [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} { continue }
-        if {![regexp {^([a-z0-9_]+)\s*=\s*(\S+)$} $line -> name value]} { fail "unparsed line: $line" }
-        if {![string is double -strict $value]} { fail "unreadable value in: $line" }
-        if {[dict exists $readings $name]} { fail "$name given twice" }
-        dict set readings $name $value
-    }
-    return $readings
-}
-
-proc reading {readings name} {
-    if {![dict exists $readings $name]} { fail "no reading of $name" }
-    return [dict get $readings $name]
-}
+source [file join [file dirname [info script]] readings.tcl]
 
 proc residue {readings slot moment} {
     return [expr {[reading $readings outp_${slot}_$moment] - [reading $readings outn_${slot}_$moment]}]

@@ -15,28 +15,7 @@ proc fail {message} {
     exit 1
 }
 
-proc read_readings {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-
-    set readings [dict create]
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} { continue }
-        if {![regexp {^([a-z0-9_]+)\s*=\s*(\S+)$} $line -> name value]} { fail "unparsed line: $line" }
-        if {![string is double -strict $value]} { fail "unreadable value in: $line" }
-        if {[dict exists $readings $name]} { fail "$name given twice" }
-        dict set readings $name $value
-    }
-    return $readings
-}
-
-proc reading {readings name} {
-    if {![dict exists $readings $name]} { fail "no reading of $name" }
-    return [dict get $readings $name]
-}
+source [file join [file dirname [info script]] readings.tcl]
 
 # differential output of one run at the end of cycle k, after checking both sides
 proc output {readings run k} {
