@@ -11,7 +11,7 @@ CORNER ?= tt
 
 .PHONY: all cosim gates test test-measure test-logic signoff sim clean
 
-all: cosim gates
+all: cosim gates layout
 
 # sequencer for d_cosim, built by ngspice's Verilator script
 cosim: build/cosim/adc_sequencer_cosim.so
@@ -56,7 +56,7 @@ test-logic:
 	grep -q '^failures = 0$$' build/logic/adc_sequencer_tb.log
 	grep -q '^reset_unknowns = 0$$' build/logic/adc_sequencer_tb.log
 
-signoff: cosim
+signoff: cosim layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner while designing
@@ -65,3 +65,43 @@ sim: cosim
 
 clean:
 	rm -rf build
+
+.PHONY: layout layout-png
+
+# mdac array from its script
+layout: build/layout/mdac_array.gds
+
+build/layout/mdac_array.gds: scripts/mdac_array.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/mdac_array.tcl \
+	  > build/layout/magic.log 2>&1 < /dev/null
+	# magic reports a script error and still exits 0, so the gds it writes last is the test
+	test -s $@ || { tail -n 30 build/layout/magic.log; exit 1; }
+
+# the picture of the array in doc/, outside all
+layout-png: build/layout/mdac_array.gds
+	python3 scripts/layout_png.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/mdac_array.png
+
+.PHONY: crossings offset-300
+
+# once-only runs outside CI; each leaves its log in build/ for doc/crossings.rst and the README
+CROSSING_BENCHES := driver comparator ota_loop settling stage_gain startup
+SWEEP_JOBS ?= 2
+
+crossings: cosim
+	mkdir -p build/crossings
+	set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) staircase --corner ss_cold --at vdd=3.6 \
+	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/slow_cold_3v6 | tee build/crossings/slow_cold_3v6.log
+	set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner ff_cold --at vdd=3.0 --at temp=85 \
+	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/fast_hot_3v0 | tee build/crossings/fast_hot_3v0.log
+	set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner fast_mos_slow_passives \
+	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/fast_mos_slow_passives | tee build/crossings/fast_mos_slow_passives.log
+	set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner slow_mos_fast_passives \
+	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/slow_mos_fast_passives | tee build/crossings/slow_mos_fast_passives.log
+
+# the offset row's bench with 300 fixed-seed samples
+offset-300: cosim
+	mkdir -p build/offset_300
+	set -o pipefail; signoff sim signoff/cyclic_adc.toml offset --corner tt --samples 300 -j $(SWEEP_JOBS) \
+	  --out build/offset_300/signoff | tee build/offset_300/offset_300.log

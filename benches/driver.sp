@@ -15,16 +15,24 @@ rsig sig_s sig 50
 vfar far_s 0 1.5
 rfar far_s far 50
 
-* logic inputs
-* group o closes at 2 ns, opens at 60 ns and closes again at 119.5 ns, group c closes at 59.5 ns
-* and opens at 120 ns, so each closing input leads the opening one by 0.5 ns
-vo o_s 0 pwl(0 0 2n 0 3n {dvdd} 60n {dvdd} 61n 0 119.5n 0 120.5n {dvdd})
-ro o_s o_in 50
-vc c_s 0 pwl(0 0 59.5n 0 60.5n {dvdd} 120n {dvdd} 121n 0)
-rc c_s c_in 50
+* logic inputs, one source a driver so that each pair gets its own 0.5 ns of adverse skew
+* 60 ns: group o opens, group c closes 0.5 ns early and the reset opens 0.5 ns before group c
+* 120 ns: group c opens, group o closes 0.5 ns early
+* 180 ns: group o opens, its top-plate input 0.5 ns after the bottom-plate one
+* 240 ns: group c opens the same way
+vto to_s 0 pwl(0 0 2n 0 3n {dvdd} 60n {dvdd} 61n 0 119.5n 0 120.5n {dvdd} 180.5n {dvdd} 181.5n 0)
+rto to_s to_in 50
+vbo bo_s 0 pwl(0 0 2n 0 3n {dvdd} 60n {dvdd} 61n 0 119.5n 0 120.5n {dvdd} 180n {dvdd} 181n 0)
+rbo bo_s bo_in 50
+vtc tc_s 0 pwl(0 0 59.5n 0 60.5n {dvdd} 120n {dvdd} 121n 0 179.5n 0 180.5n {dvdd} 240.5n {dvdd} 241.5n 0)
+rtc tc_s tc_in 50
+vbc bc_s 0 pwl(0 0 59.5n 0 60.5n {dvdd} 120n {dvdd} 121n 0 179.5n 0 180.5n {dvdd} 240n {dvdd} 241n 0)
+rbc bc_s bc_in 50
+vr r_s 0 pwl(0 0 59n 0 60n {dvdd} 120n {dvdd} 121n 0)
+rr r_s r_in 50
 
 * group o: top-plate and bottom-plate flavours
-xbuf_to in_to o_in logic 0 sg13g2_buf_1
+xbuf_to in_to to_in logic 0 sg13g2_buf_1
 xtop_open in_to on_to onb_to dvdd avdd 0 level_up
 xload_to1 sig far on_to onb_to avdd 0 tgate nn=12 np=24
 xload_to2 sig far on_to onb_to avdd 0 tgate nn=12 np=24
@@ -38,7 +46,7 @@ cavdd_e avdd_e 0 5p
 vdvdd_e dvdd_e_s 0 {dvdd}
 rdvdd_e dvdd_e_s dvdd_e 1
 cdvdd_e dvdd_e 0 2p
-xbuf_bo in_bo o_in logic 0 sg13g2_buf_1
+xbuf_bo in_bo bo_in logic 0 sg13g2_buf_1
 xbottom_open in_bo on_bo onb_bo dvdd_e avdd_e 0 level_up late_off=1
 xload_bo1 sig far on_bo onb_bo avdd_e 0 tgate nn=16 np=32
 xload_bo2 sig far on_bo onb_bo avdd_e 0 tgate nn=16 np=32
@@ -46,14 +54,14 @@ cwire_bo on_bo 0 150f
 cwire_bob onb_bo 0 150f
 
 * group c: top-plate, bottom-plate and reset flavours
-xbuf_tc in_tc c_in logic 0 sg13g2_buf_1
+xbuf_tc in_tc tc_in logic 0 sg13g2_buf_1
 xtop_close in_tc on_tc onb_tc dvdd avdd 0 level_up
 xload_tc1 sig far on_tc onb_tc avdd 0 tgate nn=12 np=24
 xload_tc2 sig far on_tc onb_tc avdd 0 tgate nn=12 np=24
 cwire_tc on_tc 0 150f
 cwire_tcb onb_tc 0 150f
 
-xbuf_bc in_bc c_in logic 0 sg13g2_buf_1
+xbuf_bc in_bc bc_in logic 0 sg13g2_buf_1
 xbottom_close in_bc on_bc onb_bc dvdd avdd 0 level_up late_off=1
 xload_bc1 sig far on_bc onb_bc avdd 0 tgate nn=16 np=32
 xload_bc2 sig far on_bc onb_bc avdd 0 tgate nn=16 np=32
@@ -61,7 +69,7 @@ cwire_bc on_bc 0 150f
 cwire_bcb onb_bc 0 150f
 
 * outputs swapped as in adc_core: the reset switch opens through the turn-on delay
-xbuf_r in_r c_in logic 0 sg13g2_buf_1
+xbuf_r in_r r_in logic 0 sg13g2_buf_1
 xreset in_r on_r onb_r dvdd avdd 0 level_up late_on=1
 xload_r sig far onb_r on_r avdd 0 tgate
 cwire_r on_r 0 150f
@@ -74,7 +82,7 @@ cavdd_h avdd_h 0 5p
 vdvdd_h dvdd_h_s 0 {dvdd}
 rdvdd_h dvdd_h_s dvdd_h 1
 cdvdd_h dvdd_h 0 2p
-xbuf_h in_h o_in logic 0 sg13g2_buf_1
+xbuf_h in_h bo_in logic 0 sg13g2_buf_1
 xheavy in_h on_h onb_h dvdd_h avdd_h 0 level_up late_off=1
 cload_h on_h 0 1p
 cload_hb onb_h 0 1p
@@ -108,7 +116,7 @@ let vth_p = 1e30
 meas dc vth_p when i(vdp)=4.0e-6 fall=1
 set vthp = "$&vth_p"
 
-tran 10p 145n
+tran 10p 265n
 let vdd = v(avdd_s)[0]
 let dvdd = v(dvdd_s)[0]
 let vh = vdd/2
@@ -118,7 +126,8 @@ let v90 = 0.9*vdd
 
 set names = ( to_n_off1 to_p_off1 bo_n_off1 bo_p_off1 tc_n_on1 tc_p_on1 bc_n_on1 bc_p_on1 )
 set names = ( $names tc_n_off2 tc_p_off2 bc_n_off2 bc_p_off2 to_n_on2 to_p_on2 bo_n_on2 bo_p_on2 )
-set names = ( $names bo_start1 bob_start1 bc_start2 bcb_start2 r_n_open r_p_open )
+set names = ( $names to_n_off3 to_p_off3 bo_start3 bob_start3 tc_n_off4 tc_p_off4 bc_start4 bcb_start4 )
+set names = ( $names r_n_open r_p_open )
 set names = ( $names in_tc_r in_bc_r in_r_r on_tc_r onb_tc_f on_bc_r onb_bc_f on_r_r onb_r_f )
 set names = ( $names in_to_f in_bo_f in_r_f on_to_f onb_to_r on_bo_f onb_bo_r on_r_f onb_r_r )
 set names = ( $names in_to_r in_bo_r on_to_r onb_to_f on_bo_r onb_bo_f )
@@ -129,6 +138,9 @@ set names = ( $names idle_a1 idle_d1 idle_a2 idle_d2 q_avdd q_dvdd )
 set flavours = ( to bo h tc bc r )
 foreach s $flavours
   set names = ( $names on1_$s onb1_$s on2_$s onb2_$s )
+end
+foreach s to bo tc bc
+  set names = ( $names on3_$s onb3_$s on4_$s onb4_$s )
 end
 foreach name $names
   let $name = 1e30
@@ -154,11 +166,15 @@ meas tran to_p_on2 when v(onb_to)=$vthp fall=1 from=119n
 meas tran bo_n_on2 when v(on_bo)=$vthn rise=1 from=119n
 meas tran bo_p_on2 when v(onb_bo)=$vthp fall=1 from=119n
 
-* bottom-plate gates leaving their rails
-meas tran bo_start1 when v(on_bo)=$&v90 fall=1 from=59n
-meas tran bob_start1 when v(onb_bo)=$&v10 rise=1 from=59n
-meas tran bc_start2 when v(on_bc)=$&v90 fall=1 from=119n
-meas tran bcb_start2 when v(onb_bc)=$&v10 rise=1 from=119n
+* edges 3 and 4: top plate fully off, bottom-plate gates leaving their rails
+meas tran to_n_off3 when v(on_to)=$vthn fall=1 from=179n
+meas tran to_p_off3 when v(onb_to)=$vthp rise=1 from=179n
+meas tran bo_start3 when v(on_bo)=$&v90 fall=1 from=179n
+meas tran bob_start3 when v(onb_bo)=$&v10 rise=1 from=179n
+meas tran tc_n_off4 when v(on_tc)=$vthn fall=1 from=239n
+meas tran tc_p_off4 when v(onb_tc)=$vthp rise=1 from=239n
+meas tran bc_start4 when v(on_bc)=$&v90 fall=1 from=239n
+meas tran bcb_start4 when v(onb_bc)=$&v10 rise=1 from=239n
 
 * reset switch opening, its nmos gate on onb_r
 meas tran r_n_open when v(onb_r)=$vthn fall=1 from=59n
@@ -227,6 +243,12 @@ foreach s $flavours
   meas tran on2_$s find v(on_$s) at=118n
   meas tran onb2_$s find v(onb_$s) at=118n
 end
+foreach s to bo tc bc
+  meas tran on3_$s find v(on_$s) at=238n
+  meas tran onb3_$s find v(onb_$s) at=238n
+  meas tran on4_$s find v(on_$s) at=264n
+  meas tran onb4_$s find v(onb_$s) at=264n
+end
 
 let ran = ($vthn lt 1e29) & ($vthp lt 1e29)
 foreach name $names
@@ -236,8 +258,9 @@ foreach name $names
   end
 end
 
-* group o is closed at 58 ns and open at 118 ns, group c the reverse
-let switched = time[length(time) - 1] gt 144.9n
+* group o is closed at 58 ns and open at 118 ns, group c the reverse; group o is open at 238 ns
+* and 264 ns, group c closed at 238 ns and open at 264 ns
+let switched = time[length(time) - 1] gt 264.9n
 foreach s to bo h
   let switched = switched & (on1_$s gt 0.95*vdd) & (onb1_$s lt 0.05*vdd)
   let switched = switched & (on2_$s lt 0.05*vdd) & (onb2_$s gt 0.95*vdd)
@@ -246,9 +269,18 @@ foreach s tc bc r
   let switched = switched & (on1_$s lt 0.05*vdd) & (onb1_$s gt 0.95*vdd)
   let switched = switched & (on2_$s gt 0.95*vdd) & (onb2_$s lt 0.05*vdd)
 end
+foreach s to bo tc bc
+  let switched = switched & (on4_$s lt 0.05*vdd) & (onb4_$s gt 0.95*vdd)
+end
+foreach s to bo
+  let switched = switched & (on3_$s lt 0.05*vdd) & (onb3_$s gt 0.95*vdd)
+end
+foreach s tc bc
+  let switched = switched & (on3_$s gt 0.95*vdd) & (onb3_$s lt 0.05*vdd)
+end
 
 if (ran & switched)
-  * worst of the eight opening and closing pairs, closing inputs 0.5 ns early
+  * each ordered pair, opening flavour first, over both edges; closing inputs 0.5 ns early
   let open_to1 = max(to_n_off1, to_p_off1)
   let open_bo1 = max(bo_n_off1, bo_p_off1)
   let close_tc1 = min(tc_n_on1, tc_p_on1)
@@ -257,16 +289,21 @@ if (ran & switched)
   let open_bc2 = max(bc_n_off2, bc_p_off2)
   let close_to2 = min(to_n_on2, to_p_on2)
   let close_bo2 = min(bo_n_on2, bo_p_on2)
-  let gap1 = min(close_tc1, close_bc1) - max(open_to1, open_bo1)
-  let gap2 = min(close_to2, close_bo2) - max(open_tc2, open_bc2)
-  let bbm_gap_ns = min(gap1, gap2)*1e9
+  let bbm_top_top_ns = min(close_tc1 - open_to1, close_to2 - open_tc2)*1e9
+  let bbm_top_bottom_ns = min(close_bc1 - open_to1, close_bo2 - open_tc2)*1e9
+  let bbm_bottom_top_ns = min(close_tc1 - open_bo1, close_to2 - open_bc2)*1e9
+  let bbm_bottom_bottom_ns = min(close_bc1 - open_bo1, close_bo2 - open_bc2)*1e9
+  let bbm_gap_ns = min(min(bbm_top_top_ns, bbm_top_bottom_ns), min(bbm_bottom_top_ns, bbm_bottom_bottom_ns))
 
-  * top-plate gate fully off to the first bottom-plate gate leaving its rail, same input edge
-  let order1 = min(bo_start1, bob_start1) - open_to1
-  let order2 = min(bc_start2, bcb_start2) - open_tc2
-  let order_gap_ns = min(order1, order2)*1e9
+  * top-plate gate fully off to the first bottom-plate gate leaving its rail, top input 0.5 ns late
+  let open_to3 = max(to_n_off3, to_p_off3)
+  let open_tc4 = max(tc_n_off4, tc_p_off4)
+  let order3 = min(bo_start3, bob_start3) - open_to3
+  let order4 = min(bc_start4, bcb_start4) - open_tc4
+  let order_gap_ns = min(order3, order4)*1e9
 
-  * top-plate and bottom-plate switches fully closed to the first reset device turning off
+  * top-plate and bottom-plate switches fully closed to the first reset device turning off,
+  * reset input 0.5 ns early
   let closed1 = max(max(tc_n_on1, tc_p_on1), max(bc_n_on1, bc_p_on1))
   let reset_gap_ns = (min(r_n_open, r_p_open) - closed1)*1e9
 
@@ -294,6 +331,10 @@ if (ran & switched)
   echo "vth_n_v = $vthn"
   echo "vth_p_v = $vthp"
   echo "bbm_gap_ns = $&bbm_gap_ns"
+  echo "bbm_top_top_ns = $&bbm_top_top_ns"
+  echo "bbm_top_bottom_ns = $&bbm_top_bottom_ns"
+  echo "bbm_bottom_top_ns = $&bbm_bottom_top_ns"
+  echo "bbm_bottom_bottom_ns = $&bbm_bottom_bottom_ns"
   echo "order_gap_ns = $&order_gap_ns"
   echo "reset_gap_ns = $&reset_gap_ns"
   echo "turn_on_top_ns = $&turn_on_top_ns"

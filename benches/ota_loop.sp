@@ -1,11 +1,13 @@
-ota_loop: differential and common-mode loop gain of the ota in the slot 1, 2, 3 to 7 and 8 to 9 networks
+ota_loop: differential, common-mode and booster loop gains of the ota in the slot 0, 1, 2, 3 to 7 and 8 to 9 networks
 .include cells/ota.spice
 
-* one slot network: bias, ota with its cmfb loop opened at the tail gate, array with its switches
-* held in the slot's state, sub-adc mux and comparator inputs; pha = 1 holds the cmfb in phase a
-.subckt slotnet sump sumn inn inp cmo tg outp outn vcmi vcm vbn
+.func level(typical, slow, fast) {vdd > 3.45 ? fast : vdd > 3.15 ? typical : slow}
+
+* one slot network: bias, ota with all its loops opened at probes, array with its switches held
+* in the slot's state, sub-adc mux and comparator inputs; pha = 1 holds the cmfb in phase a
+.subckt slotnet
 + c1ts=0 c2ts=0 c34ts=0 c78ts=0 c12tc=0 c34tc=0 c78tc=0 trk=0 c2o=0 c3o=0 c4o=0 c7o=0 c8o=0
-+ c1z=0 c2z=0 c3z=0 c7z=0 res=0 pha=0
++ c1z=0 c2z=0 c3z=0 c7z=0 res=0 rst=0 pha=0
 
 * supplies and bench references
 vdd avdd_s 0 {vdd}
@@ -23,7 +25,8 @@ ibias avdd ibias 10u
 rbias avdd ibias 10meg
 
 xbias ibias vcmi vbn vcn vbp vcp vrn vrp avdd 0 bias
-xota inp inn outp outn vcm cmfb_a cmfb_a_b cmfb_b cmfb_b_b vbn vcn vbp vcp vrn vrp cmo tg avdd 0 ota_open
+xota inp inn outp outn vcm cmfb_a cmfb_a_b cmfb_b cmfb_b_b vbn vcn vbp vcp vrn vrp cmo tg
++ bnp gnp bnn gnn bpp gpp bpn gpn avdd 0 ota_open
 
 * cmfb phase
 vca cmfb_a 0 {pha*vdd}
@@ -35,7 +38,7 @@ xarray sump sumn outp outn vinp vinn vrefp vrefn vcm vcmi
 + c1ts c1ts_b c2ts c2ts_b c34ts c34ts_b c78ts c78ts_b c12tc c12tc_b c34tc c34tc_b c78tc c78tc_b trk trk_b trk trk_b
 + c2o c2o_b c3o c3o_b c4o c4o_b c7o c7o_b c8o c8o_b
 + 0 avdd avdd 0 0 avdd c1z c1z_b c2z c2z_b c3z c3z_b c7z c7z_b
-+ 0 avdd avdd 0 mdac_array
++ rst rst_b avdd 0 mdac_array
 
 * switch controls
 vc1ts c1ts 0 {c1ts*vdd}
@@ -72,6 +75,8 @@ vc3z c3z 0 {c3z*vdd}
 vc3zb c3z_b 0 {(1-c3z)*vdd}
 vc7z c7z 0 {c7z*vdd}
 vc7zb c7z_b 0 {(1-c7z)*vdd}
+vrst rst 0 {rst*vdd}
+vrstb rst_b 0 {(1-rst)*vdd}
 vres res 0 {res*vdd}
 vresb res_b 0 {(1-res)*vdd}
 
@@ -85,54 +90,110 @@ xcmp_low subp subn vrefn vrefp 0 sub_low avdd 0 comparator ratio=0.25
 xcmp_fhigh outp outn vrefp vrefn 0 flash_high avdd 0 comparator ratio=0.5
 xcmp_fmid outp outn vcm vcm 0 flash_mid avdd 0 comparator ratio=0.5
 xcmp_flow outp outn vrefn vrefp 0 flash_low avdd 0 comparator ratio=0.5
+
+xp sump sumn inn inp cmo tg outp outn vcmi vcm vbn bnp gnp bnn gnn bpp gpp bpn gpn probes
+
+* Starting levels for the operating point, from this bench's own operating points at tt, ff_cold and
+* the mean of ss_cold and ss_hot; level() picks them by the supply of the corner. Each of the seven
+* operating points of the run (one op, six ac) starts again from these, so every node that Newton
+* would otherwise reach only on leakage is given here: without them it takes 40 to 60 iterations
+* an operating point, or falls back on gmin stepping at several thousand.
+.nodeset v(outp)={level(1.52, 1.53, 1.55)} v(outn)={level(1.52, 1.53, 1.55)}
+.nodeset v(sump)={level(0.92, 0.96, 0.89)} v(sumn)={level(0.92, 0.96, 0.89)}
+.nodeset v(inp)={level(0.92, 0.96, 0.89)} v(inn)={level(0.92, 0.96, 0.89)}
+.nodeset v(tg)={level(0.87, 0.94, 0.81)} v(cmo)={level(0.87, 0.94, 0.81)}
+.nodeset v(xp.hold)={level(0.87, 0.94, 0.81)}
+.nodeset v(vbn)={level(0.84, 0.91, 0.77)} v(vcn)={level(1.09, 1.14, 1.02)}
+.nodeset v(vrn)={level(0.53, 0.58, 0.49)} v(vcmi)={level(0.92, 0.96, 0.89)}
+.nodeset v(ibias)={level(0.92, 0.98, 0.89)}
+.nodeset v(vbp)={level(2.30, 1.94, 2.63)} v(vcp)={level(1.89, 1.54, 2.28)}
+.nodeset v(vrp)={level(2.82, 2.48, 3.15)} v(xbias.pr)={level(2.29, 1.93, 2.62)}
+.nodeset v(xbias.nr)={level(0.219, 0.211, 0.217)} v(xbias.n2)={level(0.240, 0.224, 0.247)}
+.nodeset v(xbias.rt)={level(0.133, 0.132, 0.126)} v(xota.xcore.tail)={level(0.131, 0.130, 0.124)}
+.nodeset v(xota.xcm.sop)={level(1.52, 1.53, 1.55)} v(xota.xcm.son)={level(1.52, 1.53, 1.55)}
+.nodeset v(xota.xcm.scp)={level(0.87, 0.94, 0.81)} v(xota.xcm.scn)={level(0.87, 0.94, 0.81)}
+.nodeset v(gnp)={level(1.46, 1.59, 1.35)} v(gnn)={level(1.46, 1.59, 1.35)}
+.nodeset v(bnp)={level(1.46, 1.59, 1.35)} v(bnn)={level(1.46, 1.59, 1.35)}
+.nodeset v(gpp)={level(1.74, 1.32, 2.13)} v(gpn)={level(1.74, 1.32, 2.13)}
+.nodeset v(bpp)={level(1.74, 1.32, 2.13)} v(bpn)={level(1.74, 1.32, 2.13)}
+.nodeset v(xota.xp)={level(0.54, 0.58, 0.51)} v(xota.xn)={level(0.54, 0.58, 0.51)}
+.nodeset v(xota.yp)={level(2.81, 2.47, 3.13)} v(xota.yn)={level(2.81, 2.47, 3.13)}
+.nodeset v(xota.xbnp.s)={level(1.78, 1.81, 1.78)} v(xota.xbnp.f1)={level(0.290, 0.264, 0.298)}
+.nodeset v(xota.xbnp.f2)={level(0.272, 0.258, 0.269)} v(xota.xbnp.d1)={level(2.20, 1.82, 2.58)}
+.nodeset v(xota.xbnn.s)={level(1.78, 1.81, 1.78)} v(xota.xbnn.f1)={level(0.290, 0.264, 0.298)}
+.nodeset v(xota.xbnn.f2)={level(0.272, 0.258, 0.269)} v(xota.xbnn.d1)={level(2.20, 1.82, 2.58)}
+.nodeset v(xota.xbpp.s)={level(1.83, 1.47, 2.18)} v(xota.xbpp.f1)={level(2.86, 2.58, 3.19)}
+.nodeset v(xota.xbpp.f2)={level(2.87, 2.59, 3.22)} v(xota.xbpp.d1)={level(0.88, 0.95, 0.79)}
+.nodeset v(xota.xbpp.t)={level(0.238, 0.221, 0.243)}
+.nodeset v(xota.xbpn.s)={level(1.83, 1.47, 2.18)} v(xota.xbpn.f1)={level(2.86, 2.58, 3.19)}
+.nodeset v(xota.xbpn.f2)={level(2.87, 2.59, 3.22)} v(xota.xbpn.d1)={level(0.88, 0.95, 0.79)}
+.nodeset v(xota.xbpn.t)={level(0.238, 0.221, 0.243)}
+.nodeset v(xcmp_high.tail)={level(1.39, 1.33, 1.35)} v(xcmp_low.tail)={level(1.39, 1.33, 1.35)}
+.nodeset v(xcmp_fhigh.tail)={level(1.41, 1.35, 1.37)} v(xcmp_flow.tail)={level(1.41, 1.35, 1.37)}
+.nodeset v(xcmp_fmid.tail)={level(1.07, 1.01, 1.02)}
+
+* array plates, driven ones at their source and floating ones where their off switches leave them
+.param plate_cmi = {level(0.92, 0.96, 0.89)} plate_out = {level(1.52, 1.53, 1.55)}
+.param top_float = {level(0.14, 0.13, 0.59)} bottom_float = {level(0.40, 0.70, 1.10)}
+.nodeset v(xarray.t1p)={c1ts + c12tc > 0 ? plate_cmi : top_float} v(xarray.t1n)={c1ts + c12tc > 0 ? plate_cmi : top_float}
+.nodeset v(xarray.t2p)={c2ts + c12tc > 0 ? plate_cmi : top_float} v(xarray.t2n)={c2ts + c12tc > 0 ? plate_cmi : top_float}
+.nodeset v(xarray.t3p)={c34ts + c34tc > 0 ? plate_cmi : top_float} v(xarray.t3n)={c34ts + c34tc > 0 ? plate_cmi : top_float}
+.nodeset v(xarray.t4p)={c34ts + c34tc > 0 ? plate_cmi : top_float} v(xarray.t4n)={c34ts + c34tc > 0 ? plate_cmi : top_float}
+.nodeset v(xarray.t7p)={c78ts + c78tc > 0 ? plate_cmi : top_float} v(xarray.t7n)={c78ts + c78tc > 0 ? plate_cmi : top_float}
+.nodeset v(xarray.t8p)={c78ts + c78tc > 0 ? plate_cmi : top_float} v(xarray.t8n)={c78ts + c78tc > 0 ? plate_cmi : top_float}
+.nodeset v(xarray.b1p)={trk + c1z > 0 ? 1.5 : bottom_float} v(xarray.b1n)={trk + c1z > 0 ? 1.5 : bottom_float}
+.nodeset v(xarray.b2p)={c2o > 0 ? plate_out : trk + c2z > 0 ? 1.5 : bottom_float} v(xarray.b2n)={c2o > 0 ? plate_out : trk + c2z > 0 ? 1.5 : bottom_float}
+.nodeset v(xarray.b3p)={c3o > 0 ? plate_out : trk + c3z > 0 ? 1.5 : bottom_float} v(xarray.b3n)={c3o > 0 ? plate_out : trk + c3z > 0 ? 1.5 : bottom_float}
+.nodeset v(xarray.b4p)={c4o > 0 ? plate_out : trk > 0 ? 1.5 : bottom_float} v(xarray.b4n)={c4o > 0 ? plate_out : trk > 0 ? 1.5 : bottom_float}
+.nodeset v(xarray.b7p)={c7o > 0 ? plate_out : c7z > 0 ? 1.5 : bottom_float} v(xarray.b7n)={c7o > 0 ? plate_out : c7z > 0 ? 1.5 : bottom_float}
+.nodeset v(xarray.b8p)={c8o > 0 ? plate_out : bottom_float} v(xarray.b8n)={c8o > 0 ? plate_out : bottom_float}
+
+* comparators, strobe low: latch on one side, internal nodes precharged
+.nodeset v(xcmp_high.q)=0 v(xcmp_low.q)=0 v(xcmp_fhigh.q)=0 v(xcmp_fmid.q)=0 v(xcmp_flow.q)=0
+.nodeset v(xcmp_high.qb)={vdd} v(xcmp_low.qb)={vdd} v(xcmp_fhigh.qb)={vdd} v(xcmp_fmid.qb)={vdd} v(xcmp_flow.qb)={vdd}
+.nodeset v(xcmp_high.da)={vdd} v(xcmp_low.da)={vdd} v(xcmp_fhigh.da)={vdd} v(xcmp_fmid.da)={vdd} v(xcmp_flow.da)={vdd}
+.nodeset v(xcmp_high.db)={vdd} v(xcmp_low.db)={vdd} v(xcmp_fhigh.db)={vdd} v(xcmp_fmid.db)={vdd} v(xcmp_flow.db)={vdd}
+.nodeset v(xcmp_high.outa)={vdd} v(xcmp_low.outa)={vdd} v(xcmp_fhigh.outa)={vdd} v(xcmp_fmid.outa)={vdd} v(xcmp_flow.outa)={vdd}
+.nodeset v(xcmp_high.outb)={vdd} v(xcmp_low.outb)={vdd} v(xcmp_fhigh.outb)={vdd} v(xcmp_fmid.outb)={vdd} v(xcmp_flow.outb)={vdd}
+.nodeset v(xcmp_high.rm)={vdd} v(xcmp_low.rm)={vdd} v(xcmp_fhigh.rm)={vdd} v(xcmp_fmid.rm)={vdd} v(xcmp_flow.rm)={vdd}
+.nodeset v(xcmp_high.sm)={vdd} v(xcmp_low.sm)={vdd} v(xcmp_fhigh.sm)={vdd} v(xcmp_fmid.sm)={vdd} v(xcmp_flow.sm)={vdd}
+.nodeset v(xcmp_high.qd)={vdd} v(xcmp_low.qd)={vdd} v(xcmp_fhigh.qd)={vdd} v(xcmp_fmid.qd)={vdd} v(xcmp_flow.qd)={vdd}
+.nodeset v(xcmp_high.sa)=0 v(xcmp_low.sa)=0 v(xcmp_fhigh.sa)=0 v(xcmp_fmid.sa)=0 v(xcmp_flow.sa)=0
+.nodeset v(xcmp_high.sb)=0 v(xcmp_low.sb)=0 v(xcmp_fhigh.sb)=0 v(xcmp_fmid.sb)=0 v(xcmp_flow.sb)=0
 .ends
 
+* The sequencer holds each cmfb phase for a whole slot, phase a in the even slots and phase b in the
+* odd ones, so slots 0 and 2 run only in phase a, slot 1 only in phase b, and the slot 3 to 7 and 8 to
+* 9 networks in both.
+
+* slot 0, first half: C1 to C4 track the input with their top plates and the summing nodes at
+* vcmi, outputs shorted by the reset switch, C7 and C8 floating
+xs0a slotnet c1ts=1 c2ts=1 c34ts=1 c12tc=1 c34tc=1 trk=1 rst=1 pha=1
+
 * slot 1: C2, C3, C4 feedback, C1 to the dac bus, held at vcm (D1 = 0)
-xs1a sump_s1a sumn_s1a inn_s1a inp_s1a cmo_s1a tg_s1a outp_s1a outn_s1a vcmi_s1a vcm_s1a vbn_s1a slotnet
-+ c1ts=1 c2ts=1 c34ts=1 c2o=1 c3o=1 c4o=1 c1z=1 res=1 pha=1
-xs1b sump_s1b sumn_s1b inn_s1b inp_s1b cmo_s1b tg_s1b outp_s1b outn_s1b vcmi_s1b vcm_s1b vbn_s1b slotnet
-+ c1ts=1 c2ts=1 c34ts=1 c2o=1 c3o=1 c4o=1 c1z=1 res=1 pha=0
+xs1b slotnet c1ts=1 c2ts=1 c34ts=1 c2o=1 c3o=1 c4o=1 c1z=1 res=1 pha=0
 
 * slot 2: C3, C4 feedback, C2 to the dac, C1 off
-xs2a sump_s2a sumn_s2a inn_s2a inp_s2a cmo_s2a tg_s2a outp_s2a outn_s2a vcmi_s2a vcm_s2a vbn_s2a slotnet
-+ c2ts=1 c34ts=1 c3o=1 c4o=1 c2z=1 res=1 pha=1
-xs2b sump_s2b sumn_s2b inn_s2b inp_s2b cmo_s2b tg_s2b outp_s2b outn_s2b vcmi_s2b vcm_s2b vbn_s2b slotnet
-+ c2ts=1 c34ts=1 c3o=1 c4o=1 c2z=1 res=1 pha=0
+xs2a slotnet c2ts=1 c34ts=1 c3o=1 c4o=1 c2z=1 res=1 pha=1
 
 * slots 3 to 7 (slot 3 shown): C4 feedback, C3 to the dac, C7 and C8 sample the output
-xs37a sump_s37a sumn_s37a inn_s37a inp_s37a cmo_s37a tg_s37a outp_s37a outn_s37a vcmi_s37a vcm_s37a vbn_s37a slotnet
-+ c34ts=1 c78tc=1 c4o=1 c7o=1 c8o=1 c3z=1 res=1 pha=1
-xs37b sump_s37b sumn_s37b inn_s37b inp_s37b cmo_s37b tg_s37b outp_s37b outn_s37b vcmi_s37b vcm_s37b vbn_s37b slotnet
-+ c34ts=1 c78tc=1 c4o=1 c7o=1 c8o=1 c3z=1 res=1 pha=0
+xs37a slotnet c34ts=1 c78tc=1 c4o=1 c7o=1 c8o=1 c3z=1 res=1 pha=1
+xs37b slotnet c34ts=1 c78tc=1 c4o=1 c7o=1 c8o=1 c3z=1 res=1 pha=0
 
 * slots 8 and 9: C8 feedback, C7 to the dac, C1 to C4 track the input
-xs89a sump_s89a sumn_s89a inn_s89a inp_s89a cmo_s89a tg_s89a outp_s89a outn_s89a vcmi_s89a vcm_s89a vbn_s89a slotnet
-+ c78ts=1 c12tc=1 c34tc=1 trk=1 c8o=1 c7z=1 pha=1
-xs89b sump_s89b sumn_s89b inn_s89b inp_s89b cmo_s89b tg_s89b outp_s89b outn_s89b vcmi_s89b vcm_s89b vbn_s89b slotnet
-+ c78ts=1 c12tc=1 c34tc=1 trk=1 c8o=1 c7z=1 pha=0
-
-xps1a sump_s1a sumn_s1a inn_s1a inp_s1a cmo_s1a tg_s1a outp_s1a outn_s1a vcmi_s1a vcm_s1a vbn_s1a probes
-xps1b sump_s1b sumn_s1b inn_s1b inp_s1b cmo_s1b tg_s1b outp_s1b outn_s1b vcmi_s1b vcm_s1b vbn_s1b probes
-xps2a sump_s2a sumn_s2a inn_s2a inp_s2a cmo_s2a tg_s2a outp_s2a outn_s2a vcmi_s2a vcm_s2a vbn_s2a probes
-xps2b sump_s2b sumn_s2b inn_s2b inp_s2b cmo_s2b tg_s2b outp_s2b outn_s2b vcmi_s2b vcm_s2b vbn_s2b probes
-xps37a sump_s37a sumn_s37a inn_s37a inp_s37a cmo_s37a tg_s37a outp_s37a outn_s37a vcmi_s37a vcm_s37a vbn_s37a probes
-xps37b sump_s37b sumn_s37b inn_s37b inp_s37b cmo_s37b tg_s37b outp_s37b outn_s37b vcmi_s37b vcm_s37b vbn_s37b probes
-xps89a sump_s89a sumn_s89a inn_s89a inp_s89a cmo_s89a tg_s89a outp_s89a outn_s89a vcmi_s89a vcm_s89a vbn_s89a probes
-xps89b sump_s89b sumn_s89b inn_s89b inp_s89b cmo_s89b tg_s89b outp_s89b outn_s89b vcmi_s89b vcm_s89b vbn_s89b probes
+xs89a slotnet c78ts=1 c12tc=1 c34tc=1 trk=1 c8o=1 c7z=1 pha=1
+xs89b slotnet c78ts=1 c12tc=1 c34tc=1 trk=1 c8o=1 c7z=1 pha=0
 
 * the unused capacitor plates of each slot see only off switches, and Newton does not settle them
 * on junction leakage alone; 100 G on every node gives them a dc level
 .option rshunt=1e11
 
-* starting levels; without them the dynamic gmin stepping over all eight networks fails at ff_cold
-.nodeset v(outp_s1a)=1.5 v(outn_s1a)=1.5 v(sump_s1a)=1 v(sumn_s1a)=1 v(inp_s1a)=1 v(inn_s1a)=1 v(tg_s1a)=0.85 v(cmo_s1a)=0.85
-.nodeset v(outp_s1b)=1.5 v(outn_s1b)=1.5 v(sump_s1b)=1 v(sumn_s1b)=1 v(inp_s1b)=1 v(inn_s1b)=1 v(tg_s1b)=0.85 v(cmo_s1b)=0.85
-.nodeset v(outp_s2a)=1.5 v(outn_s2a)=1.5 v(sump_s2a)=1 v(sumn_s2a)=1 v(inp_s2a)=1 v(inn_s2a)=1 v(tg_s2a)=0.85 v(cmo_s2a)=0.85
-.nodeset v(outp_s2b)=1.5 v(outn_s2b)=1.5 v(sump_s2b)=1 v(sumn_s2b)=1 v(inp_s2b)=1 v(inn_s2b)=1 v(tg_s2b)=0.85 v(cmo_s2b)=0.85
-.nodeset v(outp_s37a)=1.5 v(outn_s37a)=1.5 v(sump_s37a)=1 v(sumn_s37a)=1 v(inp_s37a)=1 v(inn_s37a)=1 v(tg_s37a)=0.85 v(cmo_s37a)=0.85
-.nodeset v(outp_s37b)=1.5 v(outn_s37b)=1.5 v(sump_s37b)=1 v(sumn_s37b)=1 v(inp_s37b)=1 v(inn_s37b)=1 v(tg_s37b)=0.85 v(cmo_s37b)=0.85
-.nodeset v(outp_s89a)=1.5 v(outn_s89a)=1.5 v(sump_s89a)=1 v(sumn_s89a)=1 v(inp_s89a)=1 v(inn_s89a)=1 v(tg_s89a)=0.85 v(cmo_s89a)=0.85
-.nodeset v(outp_s89b)=1.5 v(outn_s89b)=1.5 v(sump_s89b)=1 v(sumn_s89b)=1 v(inp_s89b)=1 v(inn_s89b)=1 v(tg_s89b)=0.85 v(cmo_s89b)=0.85
+* sparse 1.3 took three times as long to load and factor the networks
+.option klu
+
+* Newton reaches the floating plates slowly at the slow corners; below 400 iterations it gave up
+* there and fell back on gmin stepping, which costs fifty times as much
+.option itl1=400
 
 .include benches/ota_loop_measure.inc
 .end

@@ -58,35 +58,28 @@ xdcm2 vcm 0 cap_cmim w=30u l=30u
 * One conversion: slot 0 from 0 to 100 ns with the sampling edge at 50 ns, slots 1 to 8 after it,
 * the dac bus at vcm throughout. The drivers are left out, and their tt delays are kept: after a
 * slot edge the top-plate switches open at 1.5 ns and the bottom-plate switches at 2.5 ns, both
-* close at 5.3 to 5.8 ns, and the ota reset opens at 6.7 ns. c7, c8 and the dac bus are held at
+* close at 5.3 to 5.8 ns, and the ota reset opens at 8.0 ns. c7, c8 and the dac bus are held at
 * vcmi, the outputs and vcm until 2 ns, so that they start from a defined charge.
-vcmfb_a g_cmfb_a 0 pwl(0n {vdd} 51n {vdd} 52n 0 104.8n 0 105.8n {vdd} 151n {vdd} 152n 0 204.8n 0
-+ 205.8n {vdd} 251n {vdd} 252n 0 304.8n 0 305.8n {vdd} 351n {vdd} 352n 0 404.8n 0 405.8n {vdd}
-+ 451n {vdd} 452n 0 504.8n 0 505.8n {vdd} 551n {vdd} 552n 0 604.8n 0 605.8n {vdd} 651n {vdd} 652n
-+ 0 704.8n 0 705.8n {vdd} 751n {vdd} 752n 0 804.8n 0 805.8n {vdd} 851n {vdd} 852n 0)
+vcmfb_a g_cmfb_a 0 pwl(0n {vdd} 101n {vdd} 102n 0 204.8n 0 205.8n {vdd} 301n {vdd} 302n 0 404.8n 0
++ 405.8n {vdd} 501n {vdd} 502n 0 604.8n 0 605.8n {vdd} 701n {vdd} 702n 0 804.8n 0 805.8n {vdd})
 rcmfb_a g_cmfb_a h_cmfb_a 50
-vcmfb_a_b g_cmfb_a_b 0 pwl(0n 0 51n 0 52n {vdd} 104.8n {vdd} 105.8n 0 151n 0 152n {vdd} 204.8n
-+ {vdd} 205.8n 0 251n 0 252n {vdd} 304.8n {vdd} 305.8n 0 351n 0 352n {vdd} 404.8n {vdd} 405.8n 0
-+ 451n 0 452n {vdd} 504.8n {vdd} 505.8n 0 551n 0 552n {vdd} 604.8n {vdd} 605.8n 0 651n 0 652n
-+ {vdd} 704.8n {vdd} 705.8n 0 751n 0 752n {vdd} 804.8n {vdd} 805.8n 0 851n 0 852n {vdd})
+vcmfb_a_b g_cmfb_a_b 0 pwl(0n 0 101n 0 102n {vdd} 204.8n {vdd} 205.8n 0 301n 0 302n {vdd} 404.8n
++ {vdd} 405.8n 0 501n 0 502n {vdd} 604.8n {vdd} 605.8n 0 701n 0 702n {vdd} 804.8n {vdd} 805.8n 0)
 rcmfb_a_b g_cmfb_a_b h_cmfb_a_b 50
-vcmfb_b g_cmfb_b 0 pwl(0n 0 54.8n 0 55.8n {vdd} 101n {vdd} 102n 0 154.8n 0 155.8n {vdd} 201n
-+ {vdd} 202n 0 254.8n 0 255.8n {vdd} 301n {vdd} 302n 0 354.8n 0 355.8n {vdd} 401n {vdd} 402n 0
-+ 454.8n 0 455.8n {vdd} 501n {vdd} 502n 0 554.8n 0 555.8n {vdd} 601n {vdd} 602n 0 654.8n 0 655.8n
-+ {vdd} 701n {vdd} 702n 0 754.8n 0 755.8n {vdd} 801n {vdd} 802n 0 854.8n 0 855.8n {vdd})
+vcmfb_b g_cmfb_b 0 pwl(0n 0 104.8n 0 105.8n {vdd} 201n {vdd} 202n 0 304.8n 0 305.8n {vdd} 401n
++ {vdd} 402n 0 504.8n 0 505.8n {vdd} 601n {vdd} 602n 0 704.8n 0 705.8n {vdd} 801n {vdd} 802n 0)
 rcmfb_b g_cmfb_b h_cmfb_b 50
-vcmfb_b_b g_cmfb_b_b 0 pwl(0n {vdd} 54.8n {vdd} 55.8n 0 101n 0 102n {vdd} 154.8n {vdd} 155.8n 0
-+ 201n 0 202n {vdd} 254.8n {vdd} 255.8n 0 301n 0 302n {vdd} 354.8n {vdd} 355.8n 0 401n 0 402n
-+ {vdd} 454.8n {vdd} 455.8n 0 501n 0 502n {vdd} 554.8n {vdd} 555.8n 0 601n 0 602n {vdd} 654.8n
-+ {vdd} 655.8n 0 701n 0 702n {vdd} 754.8n {vdd} 755.8n 0 801n 0 802n {vdd} 854.8n {vdd} 855.8n 0)
+vcmfb_b_b g_cmfb_b_b 0 pwl(0n {vdd} 104.8n {vdd} 105.8n 0 201n 0 202n {vdd} 304.8n {vdd} 305.8n 0
++ 401n 0 402n {vdd} 504.8n {vdd} 505.8n 0 601n 0 602n {vdd} 704.8n {vdd} 705.8n 0 801n 0
++ 802n {vdd})
 rcmfb_b_b g_cmfb_b_b h_cmfb_b_b 50
 vsub_input g_sub_input 0 pwl(0n {vdd} 101n {vdd} 102n 0 804.8n 0 805.8n {vdd})
 rsub_input g_sub_input h_sub_input 50
 vsub_input_b g_sub_input_b 0 pwl(0n 0 101n 0 102n {vdd} 804.8n {vdd} 805.8n 0)
 rsub_input_b g_sub_input_b h_sub_input_b 50
-vota_reset g_ota_reset 0 pwl(0n {vdd} 106.2n {vdd} 107.2n 0)
+vota_reset g_ota_reset 0 pwl(0n {vdd} 107.5n {vdd} 108.5n 0)
 rota_reset g_ota_reset h_ota_reset 50
-vota_reset_b g_ota_reset_b 0 pwl(0n 0 106.2n 0 107.2n {vdd})
+vota_reset_b g_ota_reset_b 0 pwl(0n 0 107.5n 0 108.5n {vdd})
 rota_reset_b g_ota_reset_b h_ota_reset_b 50
 vc1_top_sum g_c1_top_sum 0 pwl(0n {vdd} 201n {vdd} 202n 0)
 rc1_top_sum g_c1_top_sum h_c1_top_sum 50
@@ -108,9 +101,9 @@ rc78_top_sum g_c78_top_sum h_c78_top_sum 50
 vc78_top_sum_b g_c78_top_sum_b 0 pwl(0n {vdd} 404.8n {vdd} 405.8n 0 501n 0 502n {vdd} 604.8n
 + {vdd} 605.8n 0 701n 0 702n {vdd} 804.8n {vdd} 805.8n 0)
 rc78_top_sum_b g_c78_top_sum_b h_c78_top_sum_b 50
-vc12_top_cmi g_c12_top_cmi 0 pwl(0n {vdd} 51n {vdd} 52n 0 804.8n 0 805.8n {vdd})
+vc12_top_cmi g_c12_top_cmi 0 pwl(0n {vdd} 51n {vdd} 52n 0 754.8n 0 755.8n {vdd})
 rc12_top_cmi g_c12_top_cmi h_c12_top_cmi 50
-vc12_top_cmi_b g_c12_top_cmi_b 0 pwl(0n 0 51n 0 52n {vdd} 804.8n {vdd} 805.8n 0)
+vc12_top_cmi_b g_c12_top_cmi_b 0 pwl(0n 0 51n 0 52n {vdd} 754.8n {vdd} 755.8n 0)
 rc12_top_cmi_b g_c12_top_cmi_b h_c12_top_cmi_b 50
 vc34_top_cmi g_c34_top_cmi 0 pwl(0n {vdd} 51n {vdd} 52n 0 404.8n 0 405.8n {vdd} 501n {vdd} 502n 0
 + 604.8n 0 605.8n {vdd} 701n {vdd} 702n 0 804.8n 0 805.8n {vdd})

@@ -43,14 +43,13 @@ xcrn2 vrn vss cap_cmim w=30u l=30u
 xcrp1 vrp avdd cap_cmim w=30u l=30u
 xcrp2 vrp avdd cap_cmim w=30u l=30u
 
-* bias line decoupling, 2.7 pF each: vbn takes the cmfb refresh charge every half clock,
-* vbp the kick of the load gates when the outputs swing
+* bias line decoupling
+* vbn takes the cmfb refresh charge once a slot and vbp the kick of the load gates when the outputs
+* swing. With 2.7 pF on every line the lines came up one after another over more than 1 us at
+* ss_cold, the ota's cascodes off meanwhile, so each line keeps one cell and the cascode lines,
+* which see only small gates, 0.6 pF.
 xcbn1 vbn vss cap_cmim w=30u l=30u
-xcbn2 vbn vss cap_cmim w=30u l=30u
-xccn1 vcn vss cap_cmim w=30u l=30u
-xccn2 vcn vss cap_cmim w=30u l=30u
+xccn1 vcn vss cap_cmim w=20u l=20u
 xcbp1 vbp avdd cap_cmim w=30u l=30u
-xcbp2 vbp avdd cap_cmim w=30u l=30u
-xccp1 vcp avdd cap_cmim w=30u l=30u
-xccp2 vcp avdd cap_cmim w=30u l=30u
+xccp1 vcp avdd cap_cmim w=20u l=20u
 .ends

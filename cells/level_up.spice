@@ -4,7 +4,9 @@
 * the turn-on path runs through both resistors and the turn-off path only through the second,
 * so late_off moves length from the first to the second and the turn-on delay stays put
 .param length_off = {late_off ? 48e-6 : 1e-6}
-.param length_on = {(late_on ? 216e-6 : 160e-6) - length_off}
+* late_on holds the ota reset closed until the slot 1 feedback switches have closed, with their
+* controls 0.5 ns late, at ff 85 c and 3.0 v
+.param length_on = {(late_on ? 260e-6 : 160e-6) - length_off}
 
 * single-input shifter
 xn_set b in vss vss sg13_hv_nmos w=4u l=0.45u ng=2 ad=0.76p as=1.36p pd=4.76u ps=9.36u ; 8x the holding pmos at 1.08 v

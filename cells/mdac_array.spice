@@ -121,36 +121,4 @@ xd7n b7n busn c7_dac c7_dac_b avdd vss tgate nn=4 np=8
 
 * ota reset: outputs shorted in slot 0
 xr outp outn ota_reset ota_reset_b avdd vss tgate
-
-* estimated wire loads, removed once the array is drawn
-cwsp sump vss 100f
-cwsn sumn vss 100f
-cwop outp vss 150f
-cwon outn vss 150f
-cwt1p t1p vss 40f
-cwt2p t2p vss 20f
-cwt3p t3p vss 10f
-cwt4p t4p vss 10f
-cwt7p t7p vss 10f
-cwt8p t8p vss 10f
-cwt1n t1n vss 40f
-cwt2n t2n vss 20f
-cwt3n t3n vss 10f
-cwt4n t4n vss 10f
-cwt7n t7n vss 10f
-cwt8n t8n vss 10f
-cwb1p b1p vss 40f
-cwb2p b2p vss 20f
-cwb3p b3p vss 10f
-cwb4p b4p vss 10f
-cwb7p b7p vss 10f
-cwb8p b8p vss 10f
-cwb1n b1n vss 40f
-cwb2n b2n vss 20f
-cwb3n b3n vss 10f
-cwb4n b4n vss 10f
-cwb7n b7n vss 10f
-cwb8n b8n vss 10f
-cwbusp busp vss 60f
-cwbusn busn vss 60f
 .ends

@@ -94,30 +94,43 @@ A second reading of the plan found six more faults, each with a failing case.
    * - Slow, cold, 3.6 V analog with 1.08 V logic is never run, and a shifter with 30 % margin at
        ss_cold does not flip there
      - serious
-     - the crossings include ss at -40 C with 3.6 V and 1.08 V, and ff at 85 C with 3.0 V and 1.32 V
-     - crossing runs not made yet (``signoff/pending``)
+     - the crossings include ss at -40 C with 3.6 V and 1.08 V, and ff at 85 C with 3.0 V and 1.32 V.
+       The shifter flips at both; the OTA reset driver's late_on delay was lengthened, because with
+       its input 0.5 ns early the reset began to open before the slot 1 feedback switches closed at
+       ff_cold and at ff 85 C 3.0 V
+     - driver bench at both crossings and the four corners; ``make crossings`` with its table in
+       ``doc/crossings.rst``
    * - The DAC switch of C1 opening with its summing-node switch leaves up to 100 fC, 3.6 LSB at
        the input, that depends on D1
      - serious
-     - at every slot edge the top-plate switches open about 1 ns before the bottom-plate switches,
-       by the late_off flavour of the drivers inside adc_core
-     - driver bench (order_gap_ns); staircase at tt with plain kit buffers in front of adc_core; the
-       run with 0.5 ns of adverse logic skew is not made yet
+     - at every slot edge the top-plate switches open before the bottom-plate switches, by the
+       late_off flavour of the drivers inside adc_core (input, output, DAC bus and DAC select
+       switches)
+     - driver bench with 0.5 ns of adverse skew on every ordered pair at every corner (each pair's
+       gap printed); the staircase with the same skew at tt (``benches/staircase_skew.sp``) has not
+       run to the end yet (``signoff/pending``)
    * - Routed logic outputs 3 ns apart pass both slack rows and sample signal-dependent charge
      - serious
-     - every switch and strobe output from a flip-flop, and a 0.5 ns output window in the flow
-     - not built: the strobes, the CMFB phases and three of the top-plate controls are still gates
-       of two signals (``signoff/pending``)
+     - switch outputs from flip-flops: the CMFB phases are now two registers that alternate each
+       slot, and c12_top_cmi is one falling-edge register. The strobes, c34_top_cmi and track change
+       at both clock edges, which no single-edge register can give at a 10 MHz clock, and stay
+       glitch-free gates of a register and the clock or of two registers
+     - logic bench (edge checks of every registered output); the 0.5 ns output window of the flow
+       is not built (``signoff/pending``)
    * - Unequal coupling to C1 or C7 misses 0.1 % of gain in cycles that a C3-over-C4 figure never
        sees
      - serious
-     - the stage_gain figure is the signed gain error of largest magnitude over cycles 1 to 8
-     - stage_gain bench on the schematic array
+     - the stage_gain figure is the signed gain error of largest magnitude over cycles 1 to 8, with
+       inputs that keep every cycle out of clipping
+     - stage_gain bench on the extracted array (gain_error row, 30 samples) and the array_gain row
+       of the array's own configuration
    * - The common-mode loop in slot 0, the lightest load, can oscillate before every conversion
      - serious
-     - the common-mode margin also covers the slot 0 network
-     - not built yet (``signoff/pending``)
+     - the common-mode margin also covers the slot 0 network: outputs shorted, inputs at vcmi, the
+       top plates of C7 and C8 floating
+     - ota_loop, cm_phase_margin row; slot 0 is the worst network at every corner run
    * - A gain-boosting loop with 15 degrees of margin rings inside the slot and passes every row
      - serious
-     - each booster loop is broken at its output in every slot network, row booster_phase_margin
-     - not built yet (``signoff/pending``)
+     - each booster loop is broken at its output, differential and common mode, in every slot
+       network, and its margin is printed as booster_phase_margin_deg
+     - ota_loop, booster_phase_margin row

@@ -57,12 +57,19 @@ showed it.
        delay ramp
    * - Slow cold corner (ss, -40 C, 3.0 V): the startup bench stops with 'timestep too small' at
        1.19 us, the settling bench finds no operating point, while the staircase runs through
-     - at the stop the OTA outputs sit near 0.7 V, below the 0.9 V to 2.1 V headroom of the plan, and
-       the tails of the p-cascode boosters are slewing; the operating point at ss_cold takes about
-       100 times the iterations of tt. The cause is not isolated yet
-     - open, with the corner work on the OTA and its boosters
+     - the bias lines come up one after another, each charged by a few microamperes into its
+       decoupling: vbp, then vcn (5 uA into 2.7 pF, 0.36 V at 640 ns), then vbn and vcp. Until vcn is
+       up the n-boosters' folded cascodes are off, the NMOS cascodes of the OTA are dead, and the
+       cascode sources and the tail sink to 0 V; the run stopped in that state
+     - vbp keeps 1.35 pF and vcn and vcp 0.6 pF each. The startup bench at ss_cold then gave codes
+       640 and 383 (step 257, 0 LSB), run directly in ngspice on the working tree of 2026-12-22 23:00
    * - Fast cold corner (ff, -40 C, 3.6 V): the staircase stops with 'timestep too small' at 0.47 us,
-       21 ns into slot 1 of the first conversion, while the startup bench at the same corner runs
-       through
-     - not isolated
-     - open
+       in the first conversion; after the cut above it stopped at 0.39 us, and the 2.45 us slice at
+       tt stopped at 0.54 us
+     - the n-boosters' fold nodes rise to the booster tail while vbn, the sinks' gate, is still
+       charging its 2.7 pF, and fall back fast once it is up. Under a charge tolerance of 0.1 fC the
+       step control collapses in that fall; with the default 0.01 fC the same run goes through, at
+       83 CPU-s a us instead of about 65 (slice at tt), and 0.03 fC and 0.05 fC still stop
+     - vbn keeps one 1.35 pF capacitor: the CMFB now refreshes once a slot, not twice, so half the
+       charge reaches it. vbn is then up by about 380 ns at tt and 400 ns at ss_cold, with vcn by
+       450 ns and vcp by about 600 ns, and the 1.2 us slices at tt and ff_cold run through at 0.1 fC

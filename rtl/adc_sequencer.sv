@@ -44,7 +44,6 @@ module adc_sequencer (
   logic [9:0] code;
   logic       sub_enable;
   logic       flash_enable;
-  logic       c12_cmi_slot;
   logic       c34_cmi_slot;
   logic       track_slot;
   logic       sampled;
@@ -79,7 +78,6 @@ module adc_sequencer (
       c2_top_sum   <= 1'b1;
       c34_top_sum  <= 1'b1;
       c78_top_sum  <= 1'b0;
-      c12_cmi_slot <= 1'b1;
       c34_cmi_slot <= 1'b1;
       c78_top_cmi  <= 1'b0;
       track_slot   <= 1'b1;
@@ -97,7 +95,6 @@ module adc_sequencer (
       c2_top_sum   <= |entering[2:0];
       c34_top_sum  <= |entering[3:0] | entering[5] | entering[7];
       c78_top_sum  <= entering[4] | entering[6] | |entering[9:8];
-      c12_cmi_slot <= entering[0] | |entering[9:8];
       c34_cmi_slot <= entering[0] | entering[4] | entering[6] | |entering[9:8];
       c78_top_cmi  <= entering[3] | entering[5] | entering[7];
       track_slot   <= entering[0] | |entering[9:8];
@@ -112,28 +109,47 @@ module adc_sequencer (
     end
   end
 
-  // sampling instant, falling edge in slot 0
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
-      sampled <= 1'b0;
-    else
-      sampled <= slot == 4'd0;
+  // cmfb phases, one per clock
+  // Each phase lasts a whole slot, so both come from rising-edge registers, change only at slot
+  // edges and keep clear of the mid-slot strobes. Ten slots keep phase a in the even slots of
+  // every conversion. Reset parks them in phase b, where the switched capacitors hold vcm - vbn.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cmfb_a <= 1'b0;
+      cmfb_b <= 1'b1;
+    end else begin
+      cmfb_a <= ~cmfb_a;
+      cmfb_b <= cmfb_a;
+    end
   end
 
-  // These three open at the falling edge in slot 0 and close at a rising edge.
-  // Each is one rising-edge and one falling-edge register ANDed; the two never
-  // change together, so the gate output cannot glitch.
-  assign c12_top_cmi = c12_cmi_slot & ~sampled;
+  // sampling instant, falling edge in slot 0
+  // C1 and C2 are idle from slot 3, so their top plates close to vcmi at the falling edge in
+  // slot 7 and the register needs no rising-edge partner. Their tracking still starts at slot 8,
+  // when track closes the bottom plates.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sampled     <= 1'b0;
+      c12_top_cmi <= 1'b1;
+    end else begin
+      sampled     <= slot == 4'd0;
+      c12_top_cmi <= slot >= 4'd7;
+    end
+  end
+
+  // C3 and C4 hold the residue until the end of slot 7 and all four plates must open at the
+  // sampling instant, so these two close at a rising edge and open at a falling one. Each is a
+  // rising-edge and a falling-edge register ANDed; the two never change together, so the gate
+  // output cannot glitch.
   assign c34_top_cmi = c34_cmi_slot & ~sampled;
   assign track       = track_slot & ~sampled;
 
   // comparator strobes, second half of the slot
-  // the enables change only while clk is high, so the AND cannot glitch
+  // Over slots 0 to 7 the strobe changes at every clock edge, which no single-edge register can
+  // follow, so it stays a gate on the clock. The enables change only while clk is high, so the AND
+  // cannot glitch.
   assign strobe_sub   = sub_enable & ~clk;
   assign strobe_flash = flash_enable & ~clk;
-
-  assign cmfb_a = clk;
-  assign cmfb_b = ~clk;
 
   // decisions and the DAC bus, taken at the edge after each strobe
   always_ff @(posedge clk or negedge rst_n) begin

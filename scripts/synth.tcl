@@ -8,7 +8,8 @@ read_slang rtl/adc_sequencer.sv --top adc_sequencer
 hierarchy -check -top adc_sequencer
 synth -top adc_sequencer -flatten
 
-dfflibmap -liberty $liberty
+# registers that reset to 1 take Q_N of the two-output flop, not a one-output flop and an inverter
+dfflibmap -liberty $liberty -dont_use sg13g2_dfrbpq_*
 abc -liberty $liberty
 opt_clean
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO

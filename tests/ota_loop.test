@@ -21,24 +21,33 @@ foreach name {known known_reversed} {
     test measure-$name "worst figures of the macro networks, $name order" -body {
         set output [run_deck $name]
         list [figure $output ota_loop_known_errors] [figure $output dc_gain_db] [figure $output phase_margin_deg] \
-            [figure $output cm_phase_margin_deg]
-    } -result {0 79.9998 49.412 34.294}
+            [figure $output cm_phase_margin_deg] [figure $output booster_phase_margin_deg]
+    } -result {0 79.9998 49.4166 46.6042 38.8452}
 }
 
 test refuse-rail "no figure when an output sits outside 1.2 V to 1.8 V" -body {
     set output [run_deck rail]
-    list [figure $output ota_loop_rail_errors] [figure $output dc_gain_db] [figure $output phase_margin_deg]
-} -result {0 {} {}}
+    list [figure $output ota_loop_rail_errors] [figure $output dc_gain_db] [figure $output phase_margin_deg] \
+        [figure $output booster_phase_margin_deg]
+} -result {0 {} {} {}}
 
 test refuse-reversed-sign "a loop with positive feedback stops the deck" -body {
     set output [run_deck reversed_sign]
-    list [regexp {Error: network s2a has a loop phase} $output] [figure $output phase_margin_deg]
-} -result {1 {}}
+    list [regexp {Error: network s2a has a phase of \S+ degrees at 100 Hz in its dm loop} $output] \
+        [figure $output phase_margin_deg] [figure $output booster_phase_margin_deg]
+} -result {1 {} {}}
 
-test refuse-no-crossover "a loop with no crossing stops the deck" -body {
+test withhold-no-crossover "a common-mode loop with no crossing withholds its figure alone" -body {
     set output [run_deck no_crossover]
-    list [regexp {Error: network s37b has no gain at 100 Hz or no 0 dB crossing} $output] [figure $output phase_margin_deg]
-} -result {1 {}}
+    list [regexp {network s37b: no 0 dB crossing of its cm loop} $output] [figure $output cm_phase_margin_deg] \
+        [expr {[figure $output phase_margin_deg] ne ""}] [expr {[figure $output booster_phase_margin_deg] ne ""}]
+} -result {1 {} 1 1}
+
+test withhold-no-booster-crossover "a booster loop with no crossing withholds the booster figure alone" -body {
+    set output [run_deck no_booster_crossover]
+    list [regexp {network s0a: no 0 dB crossing of its pd loop} $output] [figure $output booster_phase_margin_deg] \
+        [expr {[figure $output cm_phase_margin_deg] ne ""}] [expr {[figure $output dc_gain_db] ne ""}]
+} -result {1 {} 1 1}
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests

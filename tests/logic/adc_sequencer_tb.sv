@@ -419,6 +419,7 @@ module adc_sequencer_tb;
   // output checks, in the first half of each clock
   int  clocks_since_valid = 0;
   bit  valid_seen = 1'b0;
+  logic last_cmfb_a = 1'b0;
   int  sub_strobes = 0;
   int  flash_strobes = 0;
 
@@ -436,18 +437,33 @@ module adc_sequencer_tb;
         fail("strobe_flash rises while clk is high");
     end
 
-  // DAC switches may change only at the rising edge
-  always @(dac or c1_dac or c2_dac or c3_dac or c7_dac)
+  // registered outputs change only at their own clock edge
+  wire [19:0] rising_outputs = {data, data_valid, cmfb_a, cmfb_b, sub_input, ota_reset_n,
+                                c1_top_sum, c2_top_sum, c34_top_sum, c78_top_sum, c78_top_cmi};
+  wire [10:0] rising_switches = {c2_out, c3_out, c4_out, c8_out, dac, c1_dac, c2_dac, c3_dac, c7_dac};
+
+  always @(rising_outputs or rising_switches)
     if (checking && rst_n === 1'b1 && clk !== 1'b1)
-      fail("DAC control changes away from a rising edge");
+      fail("registered output changes away from a rising edge");
+
+  always @(c12_top_cmi)
+    if (checking && rst_n === 1'b1 && clk !== 1'b0)
+      fail("c12_top_cmi changes away from a falling edge");
 
   always @(posedge clk) begin
     #10;
     if (checking && rst_n === 1'b1) begin
       if ($isunknown(outputs))
         fail("unknown output in operation");
-      if (cmfb_a !== 1'b1 || cmfb_b !== 1'b0 || strobe_sub !== 1'b0 || strobe_flash !== 1'b0)
-        fail("cmfb phase or strobe wrong with clk high");
+      if (strobe_sub !== 1'b0 || strobe_flash !== 1'b0)
+        fail("strobe high with clk high");
+      if (cmfb_b !== ~cmfb_a)
+        fail("cmfb phases not complementary");
+      if (cmfb_a !== ~last_cmfb_a)
+        fail("cmfb phase did not alternate");
+      last_cmfb_a = cmfb_a;
+      if (track === 1'b1 && (c12_top_cmi !== 1'b1 || c34_top_cmi !== 1'b1))
+        fail("a tracking capacitor has its top plate off vcmi");
       clocks_since_valid++;
       if (data_valid === 1'b1) begin
         if (valid_seen && clocks_since_valid != 10)
@@ -477,11 +493,10 @@ module adc_sequencer_tb;
     end
   end
 
-  always @(negedge clk) begin
-    #10;
-    if (checking && rst_n === 1'b1 && (cmfb_a !== 1'b0 || cmfb_b !== 1'b1))
-      fail("cmfb phase wrong with clk low");
-  end
+  // phase a in the even slots, so slot 0 of every conversion starts it
+  always @(negedge track)
+    if (checking && rst_n === 1'b1 && (cmfb_a !== 1'b1 || cmfb_b !== 1'b0))
+      fail("cmfb not in phase a at the sampling instant");
 
   // stimulus
   task automatic next_input(input real v, input real offset, input int force_d1, input bit bubble);
@@ -512,14 +527,15 @@ module adc_sequencer_tb;
     return count;
   endfunction
 
-  // safe state of every output while rst_n is low, and slot 0a, in the order of outputs
-  function automatic logic [35:0] safe_outputs(input logic clock);
-    return {10'd0, 1'b0, clock, ~clock, 2'b00, 1'b1, 1'b0, 4'b1110, 3'b110, 1'b1, 4'b0000, 3'b000, 4'b0000};
+  // safe state of every output while rst_n is low (cmfb phase b), and slot 0a (phase a), in the
+  // order of outputs
+  function automatic logic [35:0] safe_outputs(input logic phase_a);
+    return {10'd0, 1'b0, phase_a, ~phase_a, 2'b00, 1'b1, 1'b0, 4'b1110, 3'b110, 1'b1, 4'b0000, 3'b000, 4'b0000};
   endfunction
 
   // slot 0b: top plates and track open, sub-ADC strobe
-  function automatic logic [35:0] sampled_outputs(input logic clock);
-    return {10'd0, 1'b0, clock, ~clock, 2'b10, 1'b1, 1'b0, 4'b1110, 3'b000, 1'b0, 4'b0000, 3'b000, 4'b0000};
+  function automatic logic [35:0] sampled_outputs();
+    return {10'd0, 1'b0, 1'b1, 1'b0, 2'b10, 1'b1, 1'b0, 4'b1110, 3'b000, 1'b0, 4'b0000, 3'b000, 4'b0000};
   endfunction
 
   task automatic check_reset_sample(input logic [35:0] value, input logic [35:0] expected, input string where);
@@ -610,7 +626,7 @@ module adc_sequencer_tb;
     #30;
     rst_n = 1'b0;
     #1;
-    check_reset_sample(outputs, safe_outputs(clk), "asynchronous reset");
+    check_reset_sample(outputs, safe_outputs(1'b0), "asynchronous reset");
     expected_low_q.delete();
     expected_high_q.delete();
     sampled_q.delete();
@@ -619,10 +635,10 @@ module adc_sequencer_tb;
     repeat (3) begin
       @(negedge clk);
       #10;
-      check_reset_sample(outputs, safe_outputs(clk), "reset, clk low");
+      check_reset_sample(outputs, safe_outputs(1'b0), "reset, clk low");
       @(posedge clk);
       #10;
-      check_reset_sample(outputs, safe_outputs(clk), "reset, clk high");
+      check_reset_sample(outputs, safe_outputs(1'b0), "reset, clk high");
     end
     @(negedge clk);
     #20;
@@ -631,6 +647,7 @@ module adc_sequencer_tb;
     pending_force = NO_FORCE;
     pending_bubble = 1'b0;
     valid_seen = 1'b0;
+    last_cmfb_a = 1'b0;
     clocks_since_valid = 0;
     sub_strobes = 0;
     flash_strobes = 0;
@@ -638,10 +655,10 @@ module adc_sequencer_tb;
     conversions_queued = 1;
     @(posedge clk);
     #10;
-    check_reset_sample(outputs, safe_outputs(clk), "slot 0a after release");
+    check_reset_sample(outputs, safe_outputs(1'b1), "slot 0a after release");
     @(negedge clk);
     #10;
-    check_reset_sample(outputs, sampled_outputs(clk), "slot 0b after release");
+    check_reset_sample(outputs, sampled_outputs(), "slot 0b after release");
     reset_test_done = 1'b1;
   endtask
 
@@ -728,23 +745,23 @@ module adc_sequencer_tb;
   initial begin
     #2 power_rst_n = 1'b0;
     #1;
-    check_reset_sample(power_outputs, safe_outputs(power_clk), "power-up reset, no clock");
+    check_reset_sample(power_outputs, safe_outputs(1'b0), "power-up reset, no clock");
     power_clock_on = 1'b1;
     repeat (3) begin
       @(posedge power_clk);
       #10;
-      check_reset_sample(power_outputs, safe_outputs(power_clk), "power-up reset, clk high");
+      check_reset_sample(power_outputs, safe_outputs(1'b0), "power-up reset, clk high");
       @(negedge power_clk);
       #10;
-      check_reset_sample(power_outputs, safe_outputs(power_clk), "power-up reset, clk low");
+      check_reset_sample(power_outputs, safe_outputs(1'b0), "power-up reset, clk low");
     end
     #10 power_rst_n = 1'b1;
     @(posedge power_clk);
     #10;
-    check_reset_sample(power_outputs, safe_outputs(power_clk), "power-up slot 0a");
+    check_reset_sample(power_outputs, safe_outputs(1'b1), "power-up slot 0a");
     @(negedge power_clk);
     #10;
-    check_reset_sample(power_outputs, sampled_outputs(power_clk), "power-up slot 0b");
+    check_reset_sample(power_outputs, sampled_outputs(), "power-up slot 0b");
     power_up_test_done = 1'b1;
   end
 
