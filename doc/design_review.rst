@@ -107,8 +107,9 @@ A second reading of the plan found six more faults, each with a failing case.
        late_off flavour of the drivers inside adc_core (input, output, DAC bus and DAC select
        switches)
      - driver bench with 0.5 ns of adverse skew on every ordered pair at every corner (each pair's
-       gap printed); the staircase with the same skew at tt (``benches/staircase_skew.sp``) has not
-       run to the end yet (``signoff/pending``)
+       gap printed); the staircase with the same skew at tt (``benches/staircase_skew.sp``) gave all
+       16 codes ideal on the design before the last booster change, though its own skew measures
+       failed in that run (``signoff/pending``)
    * - Routed logic outputs 3 ns apart pass both slack rows and sample signal-dependent charge
      - serious
      - switch outputs from flip-flops: the CMFB phases are now two registers that alternate each

@@ -73,3 +73,54 @@ showed it.
      - vbn keeps one 1.35 pF capacitor: the CMFB now refreshes once a slot, not twice, so half the
        charge reaches it. vbn is then up by about 380 ns at tt and 400 ns at ss_cold, with vcn by
        450 ns and vcp by about 600 ns, and the 1.2 us slices at tt and ff_cold run through at 0.1 fC
+   * - Booster loops broken at their outputs in the loop bench: 33 to 36 degrees of margin at tt and
+       ss_hot, all crossing at 300 MHz to 380 MHz, against the 45 degree row
+     - the folding and mirror nodes of both boosters sat too close to the booster crossover (wide
+       two-finger input pairs and 2 um by 1 um mirrors)
+     - smaller one-finger input pairs, lower tails (9 uA and 14 uA), short folded cascodes and small
+       mirrors put those poles near 1 GHz; the loop bench reads 59 to 62 degrees at the four
+       corners, with the booster crossover about five times the main loop's in slots 8 and 9
+   * - With those boosters the whole converter stopped with 'timestep too small' at 0.29 us (ff_cold)
+       and 0.33 us (tt), before the reset was released, under every tolerance tried (charge
+       tolerance 0.01 fC to 0.1 fC, abstol, first-order gear, a node shunt)
+     - until vbn is up, the n-booster's tail node floats with its fold nodes near 2 V and falls at
+       0.16 V/ns once the sinks win; with only junction capacitance on it the step control collapsed
+     - 38 fF of kit MIM from that tail node to avdd. The 0.6 us and 1.2 us slices then run through at
+       all four corners, and the booster margin reads 61.7 degrees at tt and 60.6 at ff_cold
+   * - Extracted array, first drawing: stage gain error +0.073 % at tt (+0.05 % to +0.09 % at the
+       corners), against -0.006 % to -0.026 % for the schematic
+     - unequal couplings from neighbouring spines and parallel links: outp to sumn 4.5 fF with outn to
+       sump near zero, 23 fF between t2n and t4n against 1.7 fF on the p side
+     - a vss shield beside every signal spine and channel track, mirrored p and n routing, and two
+       placement rows swapped so that each plate has the same neighbours as its mirror; the largest
+       p/n difference fell to 0.24 fF and the error to -0.016 % at tt
+   * - Extracted array: stage_gain bench at 179 CPU-s against 33 s on the schematic
+     - every transmission gate was drawn as many 4 um fingers, and extraction kept each finger as a
+       device, 990 in all against 114
+     - each transistor is one finger of the full width from the kit generator (Magic extracts each
+       gate rectangle as a device, and the kit refuses gate shapes that are not rectangles); 114
+       devices, 52 CPU-s
+   * - Reset gap of the OTA reset driver with its input 0.5 ns early: -0.13 ns at ff_cold and -0.34 ns
+       at ff, 85 C, 3.0 V / 1.32 V, so the reset began to open before the slot 1 feedback switches
+       closed
+     - the late_on delay was sized without skew between the logic outputs
+     - 260 um of rppd in the late_on path in place of 216 um; the reset gap reads 0.62 ns to 2.17 ns
+       at the four corners and both supply crossings
+   * - Offset bench, 300 samples at tt: 8 samples gave no figure
+     - the bench's check of its operating point found an output or vcmi still moving by 5 mV to 16 mV
+       in the 8 ns before the clock
+     - open; the 30 samples of CI pass the check. A longer settling window before the clock, or a
+       check of the operating point that follows the sample, is the next step
+   * - Whole CI on a clean clone of commit 8308843 (run CI3): the staircase at tt and ff_cold and the
+       startup bench at ff_cold stop with 'timestep too small' at 0.29 us to 0.34 us, three offset
+       samples stop during their conversion, and two stage_gain samples stop at 3.7 ns (node avdd)
+     - the 38 fF tail capacitor had been tried only with the schematic array; with the extracted
+       array the n-boosters' power-up fall still collapses the step control. The old boosters with
+       the extracted array stopped at ss_hot (0.38 us) in the same short test
+     - open. A 150 fF tail capacitor ran 1.2 us slices of the signoff staircase deck through at all
+       four corners with the extracted array; the whole signoff staircase deck at tt then gave all 16 codes ideal (1067 CPU-s); it needs the other corners and the loop bench before it lands
+   * - Planted fault booster_n_mirror_diode in CI3: not counted as caught
+     - at ff_cold the faulted n-booster loop reads -91 degrees at 100 Hz, so ota_loop stops with its
+       reversed-feedback error and gives no gain; the run at tt gave 70.2 dB
+     - open; the fault or the bench's handling of a reversed loop must make the row fail at every
+       corner, not stop
