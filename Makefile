@@ -83,7 +83,7 @@ build/layout/mdac_array.gds: scripts/mdac_array.tcl
 layout-png: build/layout/mdac_array.gds
 	python3 scripts/layout_png.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/mdac_array.png
 
-.PHONY: crossings offset-300
+.PHONY: crossings offset-300 ordering-skew
 
 # once-only runs outside CI; each leaves its log in build/ for doc/crossings.rst and the README
 CROSSING_BENCHES := driver comparator ota_loop settling stage_gain startup
@@ -91,14 +91,22 @@ SWEEP_JOBS ?= 2
 
 crossings: cosim
 	mkdir -p build/crossings
-	set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) staircase --corner ss_cold --at vdd=3.6 \
-	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/slow_cold_3v6 | tee build/crossings/slow_cold_3v6.log
-	set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner ff_cold --at vdd=3.0 --at temp=85 \
-	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/fast_hot_3v0 | tee build/crossings/fast_hot_3v0.log
-	set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner fast_mos_slow_passives \
-	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/fast_mos_slow_passives | tee build/crossings/fast_mos_slow_passives.log
-	set -o pipefail; signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner slow_mos_fast_passives \
-	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/slow_mos_fast_passives | tee build/crossings/slow_mos_fast_passives.log
+	status=0; \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) staircase --corner ss_cold --at vdd=3.6 \
+	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/slow_cold_3v6 > build/crossings/slow_cold_3v6.log || status=1; \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner ff_cold --at vdd=3.0 --at temp=85 \
+	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/fast_hot_3v0 > build/crossings/fast_hot_3v0.log || status=1; \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner fast_mos_slow_passives \
+	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/fast_mos_slow_passives > build/crossings/fast_mos_slow_passives.log || status=1; \
+	signoff sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner slow_mos_fast_passives \
+	  --samples 0 -j $(SWEEP_JOBS) --out build/crossings/slow_mos_fast_passives > build/crossings/slow_mos_fast_passives.log || status=1; \
+	cat build/crossings/*.log; exit $$status
+
+# the staircase with 0.5 ns to 1 ns of adverse skew on every opening control, at tt
+ordering-skew: cosim
+	mkdir -p build/ordering_skew
+	set -o pipefail; signoff sim sweeps/ordering.toml staircase_skew --corner tt --samples 0 -j 1 \
+	  --out build/ordering_skew/signoff | tee build/ordering_skew/ordering_skew.log
 
 # the offset row's bench with 300 fixed-seed samples
 offset-300: cosim

@@ -27,9 +27,20 @@ ibias avdd ibias pwl(0 0 100n 10u)
 rbias avdd ibias 10meg
 
 * clock 10 mhz, rising edges at 50 ns + k 100 ns; reset released at 300 ns, so slot 0 starts at 350 ns
-vclk clk_src 0 pulse(0 {dvdd} 50n 1n 1n 49n 100n)
+* The clock and reset edges are the usual 1 ns ramps written in 0.1 ns pieces. Their breakpoints keep
+* the step short while the kit flip-flops switch. With a plain pulse the step grew to 0.2 ns inside
+* an edge, Newton overshot on the cells' femtofarad nodes, the PSP model returned NaN and the run
+* stopped with a timestep too small at a clock edge.
+vclk clk_src 0 pwl(0 0
++ 50n 0 50.1n {0.1*dvdd} 50.2n {0.2*dvdd} 50.3n {0.3*dvdd} 50.4n {0.4*dvdd} 50.5n {0.5*dvdd}
++ 50.6n {0.6*dvdd} 50.7n {0.7*dvdd} 50.8n {0.8*dvdd} 50.9n {0.9*dvdd} 51n {dvdd}
++ 100n {dvdd} 100.1n {0.9*dvdd} 100.2n {0.8*dvdd} 100.3n {0.7*dvdd} 100.4n {0.6*dvdd} 100.5n {0.5*dvdd}
++ 100.6n {0.4*dvdd} 100.7n {0.3*dvdd} 100.8n {0.2*dvdd} 100.9n {0.1*dvdd} 101n 0
++ 150n 0) r=50n
 rclk clk_src clk 50
-vrst rst_src 0 pwl(0 0 300n 0 301n {dvdd})
+vrst rst_src 0 pwl(0 0
++ 300n 0 300.1n {0.1*dvdd} 300.2n {0.2*dvdd} 300.3n {0.3*dvdd} 300.4n {0.4*dvdd} 300.5n {0.5*dvdd}
++ 300.6n {0.6*dvdd} 300.7n {0.7*dvdd} 300.8n {0.8*dvdd} 300.9n {0.9*dvdd} 301n {dvdd})
 rrst rst_src rst_n 50
 
 xcore vinp vinn vrefp vrefn vcm ibias

@@ -69,22 +69,24 @@ let points = @ibias[pwl]
 let level = points[length(points) - 1]
 alter @ibias[pwl] = [ 0 $&level 2u $&level ]
 
-* reset pulse, then the first rising edge at 20 ns starts slot 0
+* reset pulse, then the first rising edge at 40 ns starts slot 0
 * The sequencer's registers take their reset values only from a falling rst_n or a clock edge in
-* reset, so rst_n starts high and falls at 1 ns. Slot k then runs from 20 ns + k 100 ns, and the
-* result is loaded at 1020 ns.
+* reset, so rst_n starts high and falls at 1 ns. Slot k then runs from 40 ns + k 100 ns, and the
+* result is loaded at 1040 ns.
 let points = @vdvdd[pwl]
 let logic_high = points[length(points) - 1]
 alter @vrst[pwl] = [ 0 $&logic_high 1n $&logic_high 2n 0 6n 0 7n $&logic_high ]
-alter @vclk[pulse] = [ 0 $&logic_high 20n 1n 1n 49n 100n ]
+alter @vclk[pulse] = [ 0 $&logic_high 40n 1n 1n 49n 100n ]
 
-tran 5n 1030n
+tran 5n 1050n
 
 * a measure that fails leaves its sentinel, which the post script rejects
 let failed = -1e30
 
-* state at 18 ns, just before the first clock edge, and at 10 ns for drift
-* The reset pulse closes the array switches at about 8 ns, so the drift is read after that.
+* state at 38 ns, just before the first clock edge, and at 30 ns for drift
+* The reset pulse closes the array switches at about 8 ns; the charge they bring kicks vcmi by up
+* to 70 mV and it rings for about 4 ns, then drifts by under 20 uV/ns as its replica draws it back.
+* The clock starts 40 ns in, so that the drift is read well after the kick.
 let outp_start = failed
 let outn_start = failed
 let sump_start = failed
@@ -107,78 +109,78 @@ let outn_early = failed
 let track_start = failed
 let ota_reset_n_start = failed
 let dvdd_start = failed
-meas tran outp_start find v(xcore.outp) at=18n
-meas tran outn_start find v(xcore.outn) at=18n
-meas tran outp_early find v(xcore.outp) at=10n
-meas tran outn_early find v(xcore.outn) at=10n
-meas tran sump_start find v(xcore.sump) at=18n
-meas tran sumn_start find v(xcore.sumn) at=18n
-meas tran vcm_start find v(vcm) at=18n
-meas tran vcmi_start find v(xcore.vcmi) at=18n
-meas tran vcmi_early find v(xcore.vcmi) at=10n
-meas tran vbn_start find v(xcore.vbn) at=18n
-meas tran vbn_early find v(xcore.vbn) at=10n
-meas tran vbp_start find v(xcore.vbp) at=18n
-meas tran vbp_early find v(xcore.vbp) at=10n
-meas tran vcn_start find v(xcore.vcn) at=18n
-meas tran vcn_early find v(xcore.vcn) at=10n
-meas tran vcp_start find v(xcore.vcp) at=18n
-meas tran vcp_early find v(xcore.vcp) at=10n
-meas tran vrn_start find v(xcore.vrn) at=18n
-meas tran vrp_start find v(xcore.vrp) at=18n
-meas tran track_start find v(q_track) at=18n
-meas tran ota_reset_n_start find v(q_ota_reset_n) at=18n
-meas tran dvdd_start find v(dvdd) at=18n
+meas tran outp_start find v(xcore.outp) at=38n
+meas tran outn_start find v(xcore.outn) at=38n
+meas tran outp_early find v(xcore.outp) at=30n
+meas tran outn_early find v(xcore.outn) at=30n
+meas tran sump_start find v(xcore.sump) at=38n
+meas tran sumn_start find v(xcore.sumn) at=38n
+meas tran vcm_start find v(vcm) at=38n
+meas tran vcmi_start find v(xcore.vcmi) at=38n
+meas tran vcmi_early find v(xcore.vcmi) at=30n
+meas tran vbn_start find v(xcore.vbn) at=38n
+meas tran vbn_early find v(xcore.vbn) at=30n
+meas tran vbp_start find v(xcore.vbp) at=38n
+meas tran vbp_early find v(xcore.vbp) at=30n
+meas tran vcn_start find v(xcore.vcn) at=38n
+meas tran vcn_early find v(xcore.vcn) at=30n
+meas tran vcp_start find v(xcore.vcp) at=38n
+meas tran vcp_early find v(xcore.vcp) at=30n
+meas tran vrn_start find v(xcore.vrn) at=38n
+meas tran vrp_start find v(xcore.vrp) at=38n
+meas tran track_start find v(q_track) at=38n
+meas tran ota_reset_n_start find v(q_ota_reset_n) at=38n
+meas tran dvdd_start find v(dvdd) at=38n
 
 * dac bus in the middle of slots 1 to 8
 let dacp_1 = failed
 let dacz_1 = failed
 let dacm_1 = failed
-meas tran dacp_1 find v(q_dacp) at=170n
-meas tran dacz_1 find v(q_dacz) at=170n
-meas tran dacm_1 find v(q_dacm) at=170n
+meas tran dacp_1 find v(q_dacp) at=190n
+meas tran dacz_1 find v(q_dacz) at=190n
+meas tran dacm_1 find v(q_dacm) at=190n
 let dacp_2 = failed
 let dacz_2 = failed
 let dacm_2 = failed
-meas tran dacp_2 find v(q_dacp) at=270n
-meas tran dacz_2 find v(q_dacz) at=270n
-meas tran dacm_2 find v(q_dacm) at=270n
+meas tran dacp_2 find v(q_dacp) at=290n
+meas tran dacz_2 find v(q_dacz) at=290n
+meas tran dacm_2 find v(q_dacm) at=290n
 let dacp_3 = failed
 let dacz_3 = failed
 let dacm_3 = failed
-meas tran dacp_3 find v(q_dacp) at=370n
-meas tran dacz_3 find v(q_dacz) at=370n
-meas tran dacm_3 find v(q_dacm) at=370n
+meas tran dacp_3 find v(q_dacp) at=390n
+meas tran dacz_3 find v(q_dacz) at=390n
+meas tran dacm_3 find v(q_dacm) at=390n
 let dacp_4 = failed
 let dacz_4 = failed
 let dacm_4 = failed
-meas tran dacp_4 find v(q_dacp) at=470n
-meas tran dacz_4 find v(q_dacz) at=470n
-meas tran dacm_4 find v(q_dacm) at=470n
+meas tran dacp_4 find v(q_dacp) at=490n
+meas tran dacz_4 find v(q_dacz) at=490n
+meas tran dacm_4 find v(q_dacm) at=490n
 let dacp_5 = failed
 let dacz_5 = failed
 let dacm_5 = failed
-meas tran dacp_5 find v(q_dacp) at=570n
-meas tran dacz_5 find v(q_dacz) at=570n
-meas tran dacm_5 find v(q_dacm) at=570n
+meas tran dacp_5 find v(q_dacp) at=590n
+meas tran dacz_5 find v(q_dacz) at=590n
+meas tran dacm_5 find v(q_dacm) at=590n
 let dacp_6 = failed
 let dacz_6 = failed
 let dacm_6 = failed
-meas tran dacp_6 find v(q_dacp) at=670n
-meas tran dacz_6 find v(q_dacz) at=670n
-meas tran dacm_6 find v(q_dacm) at=670n
+meas tran dacp_6 find v(q_dacp) at=690n
+meas tran dacz_6 find v(q_dacz) at=690n
+meas tran dacm_6 find v(q_dacm) at=690n
 let dacp_7 = failed
 let dacz_7 = failed
 let dacm_7 = failed
-meas tran dacp_7 find v(q_dacp) at=770n
-meas tran dacz_7 find v(q_dacz) at=770n
-meas tran dacm_7 find v(q_dacm) at=770n
+meas tran dacp_7 find v(q_dacp) at=790n
+meas tran dacz_7 find v(q_dacz) at=790n
+meas tran dacm_7 find v(q_dacm) at=790n
 let dacp_8 = failed
 let dacz_8 = failed
 let dacm_8 = failed
-meas tran dacp_8 find v(q_dacp) at=870n
-meas tran dacz_8 find v(q_dacz) at=870n
-meas tran dacm_8 find v(q_dacm) at=870n
+meas tran dacp_8 find v(q_dacp) at=890n
+meas tran dacz_8 find v(q_dacz) at=890n
+meas tran dacm_8 find v(q_dacm) at=890n
 
 * residue at the end of each amplify slot
 let residue = v(xcore.outp) - v(xcore.outn)
@@ -189,34 +191,34 @@ let residue_4 = failed
 let residue_5 = failed
 let residue_6 = failed
 let residue_7 = failed
-meas tran residue_1 find residue at=215n
-meas tran residue_2 find residue at=315n
-meas tran residue_3 find residue at=415n
-meas tran residue_4 find residue at=515n
-meas tran residue_5 find residue at=615n
-meas tran residue_6 find residue at=715n
-meas tran residue_7 find residue at=815n
+meas tran residue_1 find residue at=235n
+meas tran residue_2 find residue at=335n
+meas tran residue_3 find residue at=435n
+meas tran residue_4 find residue at=535n
+meas tran residue_5 find residue at=635n
+meas tran residue_6 find residue at=735n
+meas tran residue_7 find residue at=835n
 
-* final residue held in slot 9, read before the flash strobe at 970 ns; flash bits after it
+* final residue held in slot 9, read before the flash strobe at 990 ns; flash bits after it
 let residue_8 = failed
 let reference = failed
 let flash_high_bit = failed
 let flash_mid_bit = failed
 let flash_low_bit = failed
-meas tran residue_8 avg residue from=948n to=965n
+meas tran residue_8 avg residue from=968n to=985n
 let reference_pair = v(vrefp) - v(vrefn)
-meas tran reference avg reference_pair from=120n to=920n
-meas tran flash_high_bit find v(flash_high) at=1010n
-meas tran flash_mid_bit find v(flash_mid) at=1010n
-meas tran flash_low_bit find v(flash_low) at=1010n
+meas tran reference avg reference_pair from=140n to=940n
+meas tran flash_high_bit find v(flash_high) at=1030n
+meas tran flash_mid_bit find v(flash_mid) at=1030n
+meas tran flash_low_bit find v(flash_low) at=1030n
 
-* result, loaded at 1020 ns
+* result, loaded at 1040 ns
 let valid_before = failed
 let valid_after = failed
 let output_code = failed
-meas tran valid_before find v(valid) at=1010n
-meas tran valid_after find v(valid) at=1028n
-meas tran output_code find v(code) at=1028n
+meas tran valid_before find v(valid) at=1030n
+meas tran valid_after find v(valid) at=1048n
+meas tran output_code find v(code) at=1048n
 
 echo "* offset bench readings" > offset.txt
 echo "outp_start = $&outp_start" >> offset.txt

@@ -27,8 +27,9 @@ ibpn 0 gpn dc 0 ac 0
 
 * Loop gains by double injection: tv from the voltage run, ti from the current run, and
 * t = (tv ti - 1)/(tv + ti + 2), which holds for any loading on either side of the probe.
-* Negative feedback reads t > 0 at 100 Hz; a loop whose 100 Hz phase is off by more than
-* 90 degrees has its feedback reversed and ends the run with an error.
+* Negative feedback reads t > 0 at 100 Hz; a loop with gain above 0 dB there whose phase is off
+* by more than 90 degrees has its feedback reversed and ends the run with an error. A loop under
+* 0 dB at 100 Hz has no sign to read and no 0 dB crossing, so it withholds its kind's figure.
 .control
 set networks = ( s0a s1b s2a s37a s37b s89a s89b )
 set amplifying = ( s1b s2a s37a s37b s89a s89b )
@@ -176,13 +177,13 @@ else
       let t_db = db(t_{$loop}_{$n})
       let t_ph = 180/pi*cph(t_{$loop}_{$n})
       let t_ph0 = t_ph[0]
-      if abs(t_ph0) > 90
+      let t_db0 = t_db[0]
+      if t_db0 > 0 and abs(t_ph0) > 90
         echo "Error: network $n has a phase of $&t_ph0 degrees at 100 Hz in its $loop loop"
         quit
       end
       let ph_{$loop}_{$n} = 1000
       let ugf_hz_{$loop}_{$n} = -1
-      let t_db0 = t_db[0]
       let t_db_low = vecmin(t_db)
       if t_db0 > 0 and t_db_low < 0
         meas ac ugf_hz_{$loop}_{$n} when t_db=0 fall=1
@@ -196,13 +197,13 @@ else
       let t_db = db(t_{$loop}_{$n})
       let t_ph = 180/pi*cph(t_{$loop}_{$n})
       let t_ph0 = t_ph[0]
-      if abs(t_ph0) > 90
+      let t_db0 = t_db[0]
+      if t_db0 > 0 and abs(t_ph0) > 90
         echo "Error: network $n has a phase of $&t_ph0 degrees at 100 Hz in its $loop loop"
         quit
       end
       let ph_{$loop}_{$n} = 1000
       let ugf_hz_{$loop}_{$n} = -1
-      let t_db0 = t_db[0]
       let t_db_low = vecmin(t_db)
       if t_db0 > 0 and t_db_low < 0
         meas ac ugf_hz_{$loop}_{$n} when t_db=0 fall=1

@@ -13,8 +13,9 @@ rinn inn_src vinn 50
 
 .include benches/converter_gates.inc
 
-* at reltol 1e-3 the kit cells stall the step near 21 ns of the supply ramp, so this bench runs at 1e-4
-.options reltol=1e-4 method=gear klu
+* with the converter benches' reltol of 1e-3 the kit cells still stop with a timestep too small near
+* 0.41 us, after the sampling edge, so this bench runs at 1e-4
+.options reltol=1e-4
 .save v(code) v(valid) v(avdd) v(dvdd) i(vavdd) i(vdvdd) i(vlogic)
 
 .control

@@ -72,7 +72,8 @@ xb_c7_out c7_out q_c78_top_cmi dvdd 0 sg13g2_buf_1
 * at 345 ns its settled value. At 350 ns c7 and c8 sample that residue, and the second
 * conversion starts at 400 ns with slot 0; its slot 3 runs from 700 ns and is held the same way
 * from 800 ns to the end. c7, c8 and the dac bus are held at vcmi, the outputs and vcm until
-* 2 ns, so that they start from a defined charge.
+* 12 ns, so that they start from a defined charge; released at 2 ns, right after the operating
+* point, the run stopped with a timestep too small at ff_cold.
 vcmfb_a l_cmfb_a 0 pwl(0 {dvdd} 50n {dvdd} 51n 0 100n 0 101n {dvdd} 150n {dvdd} 151n 0 400n 0
 + 401n {dvdd} 450n {dvdd} 451n 0 500n 0 501n {dvdd} 550n {dvdd} 551n 0 600n 0 601n {dvdd} 650n
 + {dvdd} 651n 0 700n 0 701n {dvdd} 750n {dvdd} 751n 0)
@@ -103,7 +104,7 @@ vc12_top_cmi l_c12_top_cmi 0 pwl(0 {dvdd} 50n {dvdd} 51n 0 400n 0 401n {dvdd} 45
 rc12_top_cmi l_c12_top_cmi q_c12_top_cmi 50
 vc34_top_cmi l_c34_top_cmi 0 pwl(0 {dvdd} 50n {dvdd} 51n 0 400n 0 401n {dvdd} 450n {dvdd} 451n 0)
 rc34_top_cmi l_c34_top_cmi q_c34_top_cmi 50
-vc78_top_cmi l_c78_top_cmi 0 pwl(0 {dvdd} 2n {dvdd} 3n 0 350n 0 351n {dvdd} 400n {dvdd} 401n 0
+vc78_top_cmi l_c78_top_cmi 0 pwl(0 {dvdd} 12n {dvdd} 13n 0 350n 0 351n {dvdd} 400n {dvdd} 401n 0
 + 700n 0 701n {dvdd})
 rc78_top_cmi l_c78_top_cmi q_c78_top_cmi 50
 vtrack l_track 0 pwl(0 {dvdd} 50n {dvdd} 51n 0 400n 0 401n {dvdd} 450n {dvdd} 451n 0)
@@ -116,12 +117,12 @@ vc3_out l_c3_out 0 pwl(0 0 100n 0 101n {dvdd} 400n {dvdd} 401n 0 500n 0 501n {dv
 rc3_out l_c3_out q_c3_out 50
 vc4_out l_c4_out 0 pwl(0 0 100n 0 101n {dvdd} 400n {dvdd} 401n 0 500n 0 501n {dvdd})
 rc4_out l_c4_out q_c4_out 50
-vc8_out l_c8_out 0 pwl(0 {dvdd} 2n {dvdd} 3n 0 350n 0 351n {dvdd} 400n {dvdd} 401n 0 700n 0 701n
+vc8_out l_c8_out 0 pwl(0 {dvdd} 12n {dvdd} 13n 0 350n 0 351n {dvdd} 400n {dvdd} 401n 0 700n 0 701n
 + {dvdd})
 rc8_out l_c8_out q_c8_out 50
 vdacp l_dacp 0 pwl(0 0 100n 0 101n {dvdd} 400n {dvdd} 401n 0 500n 0 501n {dvdd})
 rdacp l_dacp q_dacp 50
-vdacz l_dacz 0 pwl(0 {dvdd} 2n {dvdd} 3n 0)
+vdacz l_dacz 0 pwl(0 {dvdd} 12n {dvdd} 13n 0)
 rdacz l_dacz q_dacz 50
 vdacm l_dacm 0 0
 rdacm l_dacm q_dacm 50
@@ -137,7 +138,10 @@ rc7_dac l_c7_dac q_c7_dac 50
 
 * the sc-cmfb node has no dc path, so it and the outputs start where the cmfb holds them
 .ic v(xcore.xota.vcmfb)=0.86 v(xcore.outp)=1.5 v(xcore.outn)=1.5
-.options method=gear
+
+* Without a dc path on the floating plates the operating point failed at ss_cold under gmin and
+* source stepping. 1 tohm on every node moves a 10 pf plate by under 0.1 uv over the run.
+.options method=gear klu rshunt=1e12
 .save v(xcore.outp) v(xcore.outn)
 
 .control

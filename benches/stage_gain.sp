@@ -185,18 +185,19 @@ echo "* stage_gain bench readings" > stage_gain.txt
 
 * offset probe, zero input, loose tolerance
 * with every decision at zero the residue of cycle 8 is 256 times the input plus the offset, so
-* the two runs below are centred on minus the offset that cycle 2 shows
+* the two runs below are centred on minus the offset that cycle 4 shows. Read from cycle 2, it
+* missed by 0.4 mV in one sample of 30, and cycle 8 of that sample left its 0.5 V window.
 alter vinp dc = 1.5
 alter vinn dc = 1.5
 option reltol=1e-3
-tran 5n 300.5n
+tran 5n 500.5n
 let residue = v(outp) - v(outn)
-let n = mean(time lt 300e-9)*length(time) - 1
+let n = mean(time lt 500e-9)*length(time) - 1
 if n < 0 or n > length(time) - 2
   echo "the offset probe stopped early"
 else
-  let w = (300e-9 - time[n])/(time[n + 1] - time[n])
-  let const.offset[0] = (residue[n] + (residue[n + 1] - residue[n])*w)/4
+  let w = (500e-9 - time[n])/(time[n + 1] - time[n])
+  let const.offset[0] = (residue[n] + (residue[n + 1] - residue[n])*w)/16
   let probe_offset = const.offset
   print probe_offset >> stage_gain.txt
 end

@@ -231,7 +231,7 @@ bvalid valid 0 v = u(v(q_valid)-dvdd/2)
 * 10 uV, which is below 1 % of an LSB.
 .options reltol=1e-3 method=gear klu chgtol=1e-13 abstol=1e-11 vntol=1e-5
 
-.save v(code) v(valid) v(q_c1_top_sum) v(c1_top_sum) v(q_c2_out) v(c2_out)
+.save v(code) v(valid) v(m_lt) v(m_dt) v(m_lb) v(m_db)
 .tran 5n 18.45u
 .meas tran code_01 find v(code) at=3410n
 .meas tran valid_01 find v(valid) at=3410n
@@ -283,11 +283,17 @@ bvalid valid 0 v = u(v(q_valid)-dvdd/2)
 .meas tran ideal_16 param='964'
 
 * applied skew, falling delay less rising delay in the first conversion: c1_top_sum falls at
-* 550 ns and rises at 1350 ns, c2_out is high in slot 1 from 450 ns to 550 ns
-.meas tran top_rise trig v(q_c1_top_sum) val={dvdd/2} rise=1 td=1300n targ v(c1_top_sum) val={dvdd/2} rise=1 td=1300n
-.meas tran top_fall trig v(q_c1_top_sum) val={dvdd/2} fall=1 td=500n targ v(c1_top_sum) val={dvdd/2} fall=1 td=500n
-.meas tran bottom_rise trig v(q_c2_out) val={dvdd/2} rise=1 td=400n targ v(c2_out) val={dvdd/2} rise=1 td=400n
-.meas tran bottom_fall trig v(q_c2_out) val={dvdd/2} fall=1 td=400n targ v(c2_out) val={dvdd/2} fall=1 td=400n
+* 550 ns and rises at 1350 ns, c2_out is high in slot 1 from 450 ns to 550 ns. Each edge is read
+* where its control crosses half the logic supply, as the zero of a difference source, so that no
+* measure line needs an expression.
+bm_lt m_lt 0 v = v(q_c1_top_sum) - v(dvdd)/2
+bm_dt m_dt 0 v = v(c1_top_sum) - v(dvdd)/2
+bm_lb m_lb 0 v = v(q_c2_out) - v(dvdd)/2
+bm_db m_db 0 v = v(c2_out) - v(dvdd)/2
+.meas tran top_rise trig v(m_lt) val=0 rise=1 td=1300n targ v(m_dt) val=0 rise=1 td=1300n
+.meas tran top_fall trig v(m_lt) val=0 fall=1 td=500n targ v(m_dt) val=0 fall=1 td=500n
+.meas tran bottom_rise trig v(m_lb) val=0 rise=1 td=400n targ v(m_db) val=0 rise=1 td=400n
+.meas tran bottom_fall trig v(m_lb) val=0 fall=1 td=400n targ v(m_db) val=0 fall=1 td=400n
 .meas tran skew_top_ns param='(top_fall - top_rise)*1e9'
 .meas tran skew_bottom_ns param='(bottom_fall - bottom_rise)*1e9'
 .end

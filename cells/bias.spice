@@ -8,9 +8,9 @@ xmi2 vbp ibias vss vss sg13_hv_nmos w=3.84u l=2u ng=1 ad=1.3056p as=1.3056p pd=8
 xmp1 vbp vbp avdd avdd sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * nmos reference, wide-swing cascode, 6.25 uA/um
-xmp2 vbn vbp avdd avdd sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xmnc1 vbn vcn nr vss sg13_hv_nmos w=1.6u l=0.5u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
-xmn1 nr vbn vss vss sg13_hv_nmos w=1.6u l=0.5u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
+xmp2 vbn vbp avdd avdd sg13_hv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; two fingers: 12.5 uA into the reference leg, so that its mismatch moves vbn less
+xmnc1 vbn vcn nr vss sg13_hv_nmos w=3.2u l=0.5u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u
+xmn1 nr vbn vss vss sg13_hv_nmos w=3.2u l=0.5u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u ; two fingers of the sinks' density
 
 * cascode gates from diodes at a quarter of the source density
 xmp3 vcn vbp avdd avdd sg13_hv_pmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
@@ -19,11 +19,10 @@ xmpv vcp vcp avdd avdd sg13_hv_pmos w=2.5u l=4u ng=1 ad=0.85p as=0.85p pd=5.68u 
 xmn2c vcp vcn n2 vss sg13_hv_nmos w=0.8u l=0.5u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 xmn2 n2 vbn vss vss sg13_hv_nmos w=0.8u l=0.5u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
-* vcmi replica: input device at the input pair's density over a tail at the ota tail's
-* density; the tail is 1.25x wide for its 5 uA, so it settles just inside triode
-xmp4 vcmi vbp avdd avdd sg13_hv_pmos w=2.5u l=1u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-xmir vcmi vcmi rt vss sg13_hv_nmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
-xmtr rt vbn vss vss sg13_hv_nmos w=1u l=0.5u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* vcmi replica: input device at the input pair's density over a tail in triode
+xmp4 vcmi vbp avdd avdd sg13_hv_pmos w=10u l=1u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u ; four fingers: 20 uA, so that the replica's mismatch stays a small part of its margin
+xmir vcmi vcmi rt vss sg13_hv_nmos w=20u l=1u ng=4 ad=3.8p as=5.3p pd=21.52u ps=32.12u ; input pair density
+xmtr rt vbn vss vss sg13_hv_nmos w=4.8u l=0.5u ng=4 ad=0.912p as=1.272p pd=6.32u ps=9.32u ; 1.5x wide for its current: at 1.25x, 11 of 400 mismatch samples lifted vcmi past 1.1 v
 xcd1 vcmi vss cap_cmim w=30u l=30u
 xcd2 vcmi vss cap_cmim w=30u l=30u
 xcd3 vcmi vss cap_cmim w=30u l=30u

@@ -16,5 +16,5 @@ xld1 d1 d1 avdd avdd sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88
 xld2 out d1 avdd avdd sg13_hv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * power-up
-xcs s avdd cap_cmim w=5u l=5u ; 38 ff: slows the fall of the tail node, which floats with the fold nodes until vbn is up
+xcs s avdd cap_cmim w=10u l=10u ; 150 ff: slows the fall of the tail node, which floats with the fold nodes until vbn is up; 38 ff still stopped the converter with the extracted array
 .ends

@@ -12,19 +12,22 @@ crossing only.
 Runs
 ----
 
-- **X1**: ``benches/driver.sp`` run directly in ngspice at each corner and at both supply
-  crossings, with the final level_up and 0.5 ns of adverse skew on every ordered pair of logic
-  inputs, 2026-12-22 (schematic).
-- **X2**: ``signoff sim sweeps/crossings.toml comparator --corner slow_mos_fast_passives``,
-  2026-12-22, on the design of commit 75a5778 (schematic).
+- **X3**: ``make crossings`` (``signoff sim`` on ``sweeps/crossings.toml``) on the working tree of
+  the landing that follows commit 9b51db6, 2026-12-23: the extracted array, every other block its
+  schematic. The stage gain bench at the slow, cold, 3.6 V crossing ran before its offset probe
+  was moved to cycle 4; run again with the new probe it gave the same miss. The settling bench at
+  that crossing ran with the C7, C8 and DAC bus release at 2 ns; at the other three it ran at 12 ns.
 
-``make crossings`` as a whole has not been run on the present design, so the OTA, settling,
-stage gain, startup and staircase rows of the table are empty and the item stands in
-``signoff/pending``.
+Two items fail at the crossings and stand in ``signoff/pending`` under ``crossings``: the staircase at
+the slow, cold, 3.6 V crossing and the startup bench with slow transistors and fast passives stop
+with 'timestep too small' while the bias lines come up (0.33 us and 0.29 us), and the stage gain
+bench at the slow, cold, 3.6 V crossing refuses its run because an output of cycle 8 lies 0.54 V
+from vcm, outside its 0.5 V window. The opening order of the top plates before the bottom plates is
+only 0.003 ns with slow transistors and fast passives.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 22 30 10 8
+   :widths: 14 12 22 32 10 8
 
    * - Block
      - Bench
@@ -35,21 +38,76 @@ stage gain, startup and staircase rows of the table are empty and the item stand
    * - level_up
      - driver
      - ss, -40 C, 3.6 V / 1.08 V
-     - break-before-make 2.03 ns, top-plate opening first by 0.38 ns, reset gap 2.17 ns
+     - break-before-make 2.03 ns, top plate first by 0.38 ns, reset gap 2.17 ns
      - met
-     - X1
+     - X3
    * - level_up
      - driver
      - ff, 85 C, 3.0 V / 1.32 V
-     - break-before-make 1.81 ns, top-plate opening first by 0.21 ns, reset gap 0.62 ns
+     - break-before-make 1.81 ns, top plate first by 0.21 ns, reset gap 0.62 ns
      - met
-     - X1
+     - X3
+   * - level_up
+     - driver
+     - ff transistors, slow passives
+     - break-before-make 2.64 ns, top plate first by 0.43 ns, reset gap 1.48 ns
+     - met
+     - X3
+   * - level_up
+     - driver
+     - ss transistors, fast passives
+     - break-before-make 1.94 ns, top plate first by 0.003 ns, reset gap 1.23 ns
+     - met, order margin small
+     - X3
    * - comparator
      - comparator
-     - ss transistors, fast passives, 3.3 V
-     - sub-ADC thresholds +-240.8 mV, flash +-484.4 mV, offset -0.005 mV, decision 0.79 ns
+     - the four crossings
+     - sub-ADC thresholds +-239.4 to +-241.5 mV, flash +-482.9 to +-484.6 mV, decision 0.62 to 0.79 ns
      - works
-     - X2
+     - X3
+   * - ota
+     - ota_loop
+     - the four crossings
+     - gain 103.2 to 106.6 dB, phase margin 86.0 to 87.6 degrees, cm margin 78.6 to 79.7 degrees,
+       booster margin 60.3 to 65.0 degrees
+     - met
+     - X3
+   * - mdac, ota
+     - settling
+     - the four crossings
+     - 0.0027 to 0.0070 LSB
+     - met
+     - X3
+   * - mdac, ota
+     - stage_gain
+     - ff 85 C 3.0 V, ff transistors with slow passives, ss transistors with fast passives
+     - -0.0223 %, -0.0179 %, -0.0225 %
+     - met
+     - X3
+   * - mdac, ota
+     - stage_gain
+     - ss, -40 C, 3.6 V / 1.08 V
+     - no figure: an output of cycle 8 lies 0.54 V from vcm
+     - open
+     - X3
+   * - converter
+     - startup
+     - ss -40 C 3.6 V, ff 85 C 3.0 V, ff transistors with slow passives
+     - 0 LSB (step 257)
+     - met
+     - X3
+   * - converter
+     - startup
+     - ss transistors, fast passives
+     - stops at 0.29 us
+     - open
+     - X3
+   * - converter
+     - staircase
+     - ss, -40 C, 3.6 V / 1.08 V
+     - stops at 0.33 us
+     - open
+     - X3
 
 Before the OTA reset driver's late_on delay was lengthened, the reset gap read -0.13 ns at ff_cold
 and -0.34 ns at the fast, hot, 3.0 V crossing: the reset switch began to open before the slot 1

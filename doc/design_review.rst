@@ -99,7 +99,8 @@ A second reading of the plan found six more faults, each with a failing case.
        its input 0.5 ns early the reset began to open before the slot 1 feedback switches closed at
        ff_cold and at ff 85 C 3.0 V
      - driver bench at both crossings and the four corners; ``make crossings`` with its table in
-       ``doc/crossings.rst``
+       ``doc/crossings.rst`` (run once on this design; the staircase at the slow, cold, 3.6 V
+       crossing stops in simulation, ``signoff/pending``)
    * - The DAC switch of C1 opening with its summing-node switch leaves up to 100 fC, 3.6 LSB at
        the input, that depends on D1
      - serious
@@ -107,9 +108,9 @@ A second reading of the plan found six more faults, each with a failing case.
        late_off flavour of the drivers inside adc_core (input, output, DAC bus and DAC select
        switches)
      - driver bench with 0.5 ns of adverse skew on every ordered pair at every corner (each pair's
-       gap printed); the staircase with the same skew at tt (``benches/staircase_skew.sp``) gave all
-       16 codes ideal on the design before the last booster change, though its own skew measures
-       failed in that run (``signoff/pending``)
+       gap printed); the staircase with the same skew at tt (``make ordering-skew``) gave all 16
+       codes ideal on the design before the last booster change and stops in simulation at 7.6 us
+       on this one (``signoff/pending``)
    * - Routed logic outputs 3 ns apart pass both slack rows and sample signal-dependent charge
      - serious
      - switch outputs from flip-flops: the CMFB phases are now two registers that alternate each
@@ -123,8 +124,10 @@ A second reading of the plan found six more faults, each with a failing case.
      - serious
      - the stage_gain figure is the signed gain error of largest magnitude over cycles 1 to 8, with
        inputs that keep every cycle out of clipping
-     - stage_gain bench on the extracted array (gain_error row, 30 samples) and the array_gain row
-       of the array's own configuration
+     - stage_gain bench on the extracted array (gain_error row, 30 samples; one sample stops in
+       simulation, ``signoff/pending``) and the array_gain row of the array's own configuration.
+       The 30 samples also showed a fault of the vcmi replica, whose tail had too little margin
+       against mismatch; it was mended in the bias cell
    * - The common-mode loop in slot 0, the lightest load, can oscillate before every conversion
      - serious
      - the common-mode margin also covers the slot 0 network: outputs shorted, inputs at vcmi, the

@@ -53,8 +53,12 @@ showed it.
        makes about 140 driver transitions, so the drivers take about 2 mW against a budget of
        0.35 mW. The slow RC node into the sense inverter and drive stages sized for 1 pF on every
        control, the CMFB phases included, are the cause
-     - open: drivers sized to their loads, and a sense stage that does not conduct through the
-       delay ramp
+     - open. Two smaller drivers were drawn and met every timing figure of the driver bench at the
+       four corners and both supply crossings: a cell with a 1 um sense inverter feeding a buffer
+       (0.69 mW for the 27 drivers at tt, against 1.55 mW for the old cell on the same bench) and
+       the old cell with its sense, drive and output stages scaled to each load and a 74 fF delay
+       capacitor (0.94 mW; the power bench then read 2.95 mW in all at tt, run PW1). With either, the
+       whole converter stops in simulation (next entry), so the old cell is kept
    * - Slow cold corner (ss, -40 C, 3.0 V): the startup bench stops with 'timestep too small' at
        1.19 us, the settling bench finds no operating point, while the staircase runs through
      - the bias lines come up one after another, each charged by a few microamperes into its
@@ -109,18 +113,82 @@ showed it.
    * - Offset bench, 300 samples at tt: 8 samples gave no figure
      - the bench's check of its operating point found an output or vcmi still moving by 5 mV to 16 mV
        in the 8 ns before the clock
-     - open; the 30 samples of CI pass the check. A longer settling window before the clock, or a
-       check of the operating point that follows the sample, is the next step
+     - the switches that the reset closes at about 8 ns kick vcmi by up to 70 mV, and it rings for
+       about 4 ns; the drift was read from 10 ns. The clock now starts at 40 ns and the drift is read
+       from 30 ns to 38 ns, with the same bounds
    * - Whole CI on a clean clone of commit 8308843 (run CI3): the staircase at tt and ff_cold and the
        startup bench at ff_cold stop with 'timestep too small' at 0.29 us to 0.34 us, three offset
        samples stop during their conversion, and two stage_gain samples stop at 3.7 ns (node avdd)
      - the 38 fF tail capacitor had been tried only with the schematic array; with the extracted
        array the n-boosters' power-up fall still collapses the step control. The old boosters with
        the extracted array stopped at ss_hot (0.38 us) in the same short test
-     - open. A 150 fF tail capacitor ran 1.2 us slices of the signoff staircase deck through at all
-       four corners with the extracted array; the whole signoff staircase deck at tt then gave all 16 codes ideal (1067 CPU-s); it needs the other corners and the loop bench before it lands
+     - 150 fF of kit MIM on that tail node in place of 38 fF. The signoff decks of CI3 with only
+       that change, run directly in ngspice (run R2): the staircase gave all 16 codes ideal at the
+       four corners (1067 to 1441 CPU-s), the startup bench 0 LSB at the four corners, the two
+       stopped stage_gain samples ran, and the booster margin reads 60.6 to 62.7 degrees
    * - Planted fault booster_n_mirror_diode in CI3: not counted as caught
      - at ff_cold the faulted n-booster loop reads -91 degrees at 100 Hz, so ota_loop stops with its
        reversed-feedback error and gives no gain; the run at tt gave 70.2 dB
-     - open; the fault or the bench's handling of a reversed loop must make the row fail at every
-       corner, not stop
+     - the loop bench reads a loop's sign at 100 Hz only where its gain there is above 0 dB; a loop
+       below 0 dB has no crossing and withholds its kind's figure. The faulted run at ff_cold then
+       reads 52.7 dB of gain and no booster margin (run R2)
+   * - Offset bench in CI3: every sample failed the bench's operating-point check (vcmi moving 2 to
+       3.6 mV in the 8 ns before the clock, against 2 mV)
+     - the same late read of the reset kick as in the 300-sample run, made worse by the smaller bias
+       decoupling
+     - the 40 ns start above; two samples at tt then gave -0.69 LSB and +0.10 LSB with the drift
+       read at 0.1 mV
+   * - Settling bench at ss_cold: no operating point (gmin and source stepping fail, then the
+       transient operating point stops)
+     - not isolated: the array's floating plates have no dc path, and KLU and the node shunt were
+       added together
+     - KLU and 1 Tohm on every node, as in the offset bench; the operating point then converges under
+       dynamic gmin stepping and the bench reads 0.0037 LSB at ss_cold, with the other corners within
+       0.0001 LSB of their earlier figures (run R2)
+   * - Stage gain bench, 30 samples on the extracted array: one sample read gain errors of -0.9 %
+       to -1.3 % and an output 0.79 V from vcm in cycle 5, from an offset probe of 0.22 V
+     - vcmi sat at 1.53 V in that sample. The replica's tail was 1.25 times wide for its current,
+       so a few percent of mismatch between it, its pmos source and the vbn reference put it in
+       saturation, and vcmi then rose until the summing nodes carried the difference. Of 400 bias
+       samples alone, 11 had vcmi above 1.1 V against 0.91 V nominal, and one 1.70 V
+     - the replica runs at 20 uA in four fingers of each device, its tail is 1.5 times wide for its
+       current, and the vbn reference leg has two fingers. Of 300 bias samples, vcmi then lies
+       between 0.83 V and 0.90 V (0.86 V nominal at tt, 55 mV to 60 mV lower than before at every
+       corner), for 25 uA more from avdd
+   * - Smaller switch drivers, first cut (a 1 um sense inverter feeding a buffer, 0.69 mW for the
+       27 drivers): the whole converter stopped with 'timestep too small' about 5 ns after a falling
+       clock edge in 13 of the first 21 offset samples and at three staircase corners; the
+       scaled-down cell that replaced it stopped the same way in 8 of 30 offset samples and at all
+       four staircase corners
+     - not isolated. The stops fall where the strobe drivers turn on; swapping either the strobe
+       drivers or all the others back to the old cell let a failing 300 ns slice through, so no one
+       driver is the cause
+     - not fixed. Tried on the ten failing offset samples of the scaled cell, run to the end: a gmin
+       of 10 pS (no change; the four staircase corners stopped at the same instants), 2 fF of wire
+       on every internal node of the comparators (9 of 10 ran through), 2 fF on the stacked nodes
+       of their SR latches alone (3 of 10), the stacks of the SR latches swapped (7 of 10), six
+       units on both strobe drivers (7 of 10), and the default charge tolerance of 0.01 fC (9 of 10,
+       at 1.65 times the CPU). The old cell stops too, more rarely: 2 of 30 offset samples with the
+       150 fF booster capacitor, both about 4 ns after a falling clock edge
+   * - Power bench with the sequencer on kit cells: 'timestep too small' at 0.30 us
+     - the kit's model of the 1.2 V devices returns NaN inside a Newton solve when the step control
+       has let a step grow to 0.2 ns to 0.25 ns inside a clock edge while a kit flip-flop switches.
+       A lone toggling sg13g2_dfrbp_1 stops the same way after 12 us, six of them after 1.05 us;
+       an inverter chain runs through
+     - the clock and reset edges of the gate-level harness are written in 0.1 ns pieces, whose
+       breakpoints keep the step short at every edge. The bench then runs its 4.5 us at reltol 1e-4
+       (about 465 CPU-s a simulated us); at reltol 1e-3 it still stops at 0.35 us to 0.41 us, where
+       the comparator outputs change mid-slot
+   * - With the robust vcmi replica (run SV4, the signoff decks on the working tree): the settling
+       bench at ff_cold stops 2.9 ns in, and the staircase at ff_cold at 14.0 us; with the bias of
+       before, both ran through
+     - the settling stop falls where C7, C8 and the DAC bus are released right after the operating
+       point. The staircase stop is of the kind above and was not isolated
+     - settling: the release moved from 2 ns to 12 ns; the bench then reads 0.0046, 0.0040, 0.036
+       and 0.0004 LSB at tt, ss_cold, ss_hot and ff_cold. The staircase at ff_cold is open
+   * - Stage gain bench, sample 20 of 30: cycle 8 of run b left its 0.5 V window
+     - the two runs are centred on minus the offset that a probe at zero input reads, and the probe
+       read it from the cycle 2 residue over 4, 0.4 mV off for that sample
+     - the probe reads the cycle 4 residue over 16; sample 20 then gives +0.029 %. The same change
+       to the release of C7 and C8 as in the settling bench stopped 3 samples in 30 instead of one,
+       and was not kept

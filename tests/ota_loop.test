@@ -49,6 +49,13 @@ test withhold-no-booster-crossover "a booster loop with no crossing withholds th
         [expr {[figure $output cm_phase_margin_deg] ne ""}] [expr {[figure $output dc_gain_db] ne ""}]
 } -result {1 {} 1 1}
 
+test withhold-weak-reversed-booster "a booster loop of negative sign under 0 dB withholds the booster figure and stops nothing" -body {
+    set output [run_deck weak_reversed_booster]
+    list [regexp {Error:} $output] [regexp {network s0a: no 0 dB crossing of its nd loop} $output] \
+        [figure $output booster_phase_margin_deg] [expr {[figure $output dc_gain_db] ne ""}] \
+        [expr {[figure $output phase_margin_deg] ne ""}]
+} -result {0 1 {} 1 1}
+
 set failed $::tcltest::numTests(Failed)
 cleanupTests
 exit [expr {$failed > 0}]

@@ -185,3 +185,9 @@ write_deck no_crossover.sp "ota_loop measurement with a common-mode loop that ne
 set changes [plain]
 dict set changes s0a {gbp 1n}
 write_deck no_booster_crossover.sp "ota_loop measurement with a booster loop that never reaches 0 dB" $changes ""
+
+# a booster loop under 0 dB at 100 Hz whose phase reads 180 degrees there has no sign to judge: it
+# withholds the booster figure and the gain is still printed
+set changes [plain]
+dict set changes s0a {gbn -1n}
+write_deck weak_reversed_booster.sp "ota_loop measurement with a booster loop of negative sign and under 0 dB" $changes ""
