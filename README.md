@@ -29,7 +29,7 @@ synthesisable SystemVerilog for sg13g2_stdcell at 1.2 V.
 |---|---|---|
 | mdac_array | `cells/mdac_array.spice`, drawn by `scripts/mdac_array.tcl` | C1 = 4 Cu, C2 = 2 Cu, C3 = C4 = C7 = C8 = Cu a side, Cu = 1200 um2 of cap_cmim; transmission-gate switches scaled with their capacitors; DAC bus; OTA reset switch. Drawn as an 8 by 5 common-centroid core of both sides' units in a ring of 30 dummies, summing-node plates on the MIM top plate, every signal spine and channel track between vss shields, the switches in a column beside it (612 by 525 um, `doc/mdac_array.png`) |
 | ota | `cells/ota.spice` (level above `ota_core`, `booster_n`, `booster_p`, `cmfb`) | telescopic cascode, complementary gain boosters with their folding and mirror poles near 1 GHz, switched-capacitor CMFB refreshed once a slot |
-| bias | `cells/bias.spice` | cascode mirrors from the 10 uA bench current, vcmi replica; one decoupling cell a line, so that the lines are up within about 0.6 us of the supply |
+| bias | `cells/bias.spice` | cascode mirrors from the 10 uA bench current; vcmi replica at 20 uA with its tail 1.5 times wide for its current, so that mismatch cannot lift it out of triode; one decoupling cell a line, so that the lines are up within about 0.6 us of the supply |
 | tgate | `cells/tgate.spice` | transmission gate of 4 um fingers, NMOS and PMOS finger counts as parameters |
 | comparator | `cells/comparator.spice` | dynamic latch with input and reference pairs and an SR latch; threshold set by the width ratio |
 | level_up, level_down | `cells/level_up.spice`, `cells/level_down.spice` | 1.2 V to 3.3 V shifter and switch driver that turns on through an RC delay and off without it; a late_off flavour opens bottom-plate switches about 1 ns after the top plates, and a late_on flavour holds the OTA reset until the feedback switches have closed; 3.3 V to 1.2 V inverter |
@@ -66,6 +66,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make signoff` | `signoff run` on every configuration in `signoff/`: `cyclic_adc.toml` (kind models, the whole converter with the extracted array) and `mdac_array.toml` (kind analog: DRC, LVS, extraction and the array's own gain row) |
 | `make crossings` | once, outside CI: each block's shortest bench at the supply, temperature and passive crossings (`doc/crossings.rst`) |
 | `make offset-300` | once, outside CI: the offset bench with 300 fixed-seed samples |
+| `make ordering-skew` | once, outside CI: the staircase at tt with every opening control 0.5 ns to 1.0 ns late against the closing ones |
 | `make layout-png` | redraws `doc/mdac_array.png` with KLayout's Python module |
 | `.ci/run` | the whole CI: packages, build, `make test`, the open items and `signoff run`, then its wall and CPU time |
 
@@ -73,79 +74,78 @@ The test command is `make test`.
 
 ## Results
 
-The converter benches now simulate the drawn array, extracted by signoff (capacitance only); every
-other block is its schematic. The runs are named in the last column:
+The converter benches simulate the drawn array, extracted by signoff (capacitance only); every other
+block is its schematic. The runs are named in the last column:
 
-- **CI3**: the whole of CI on a clean clone of commit 8308843, 2026-12-23 (`HOME=$(mktemp -d) CI=true
-  bash .ci/run`, eight cores), four corners, 30 mismatch samples for offset and stage_gain, the
-  extracted array in every converter bench;
-- **O1**: the offset bench with 300 samples at tt (the command of `make offset-300`) on the design of
-  commit 75a5778 (schematic array with estimated wire loads), 2026-12-22;
-- **X1**: `benches/driver.sp` run directly in ngspice at the four corners and the two supply crossings,
-  2026-12-22 (`doc/crossings.rst`);
+- **CI4**: the whole of CI on a clean clone of the landing commit, 2026-12-23 (`HOME=$(mktemp -d)
+  CI=true bash .ci/run`, eight cores): four corners, 30 mismatch samples for offset and stage_gain,
+  the extracted array in every converter bench;
+- **X3**: `make crossings` on the same design, 2026-12-23 (`doc/crossings.rst`);
 - **L1**: `signoff run -j 2 signoff/mdac_array.toml` on the working tree just before commit 8308843,
-  2026-12-22 (extracted array);
-- **K1**: `benches/staircase_skew.sp` at tt, run directly in ngspice on the design before the last
-  booster change (schematic array), 2026-12-22;
-- **S1**, **W1**, **P1**: the runs of the first converter landing (commit d1559bd, schematic array),
-  kept for the rows that have no newer figure.
+  2026-12-22 (extracted array; the array has not changed since);
+- **PW1**: the power bench at tt with the scaled switch drivers that were not kept (see
+  `doc/failures.rst`), 2026-12-23;
+- **O1**: the offset bench with 300 samples at tt on the design of commit 75a5778, 2026-12-22.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| staircase | at most 2 LSB, every corner | 0 LSB at ss_cold and ss_hot (all 16 codes ideal); tt and ff_cold stop with a timestep too small at 0.34 us and 0.29 us | open at tt and ff_cold | CI3 |
-| offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | no figure: every sample fails the bench's operating-point check; 300 samples on the earlier design: mean -0.073 LSB, 3 sigma -1.86 to +1.71 LSB (292 samples) | open | CI3, O1 |
-| gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | 27 of 30 samples: mean -0.008 %, sigma 0.026 %, -0.040 % to +0.032 %; 2 samples stop in the offset probe | open | CI3 |
-| array_gain (array configuration) | within 0.1 %, every corner, no mismatch | -0.0183 % (tt), -0.0220 % (ss_cold), -0.0218 % (ss_hot), -0.0172 % (ff_cold); DRC clean, LVS match, layout fault caught | met | L1 |
-| ota_gain | at least 80 dB, every corner | 102.8 dB (ss_hot) to 106.1 dB (ff_cold) | met | CI3 |
-| phase_margin | at least 60 degrees, worst slot network | 86.2 (ff_cold) to 87.2 degrees | met | CI3 |
-| cm_phase_margin | at least 45 degrees, worst slot network | 69.4 (ff_cold) to 74.0 degrees, the slot 0 network the worst | met | CI3 |
-| booster_phase_margin | at least 45 degrees, every booster loop | 60.6 (ff_cold) to 63.3 degrees | met | CI3 |
-| settling | at most 0.25 LSB, every corner | 0.0042 LSB (tt), 0.035 LSB (ss_hot), 0.00015 LSB (ff_cold); ss_cold stops with a timestep too small | open at ss_cold | CI3 |
-| startup | at most 1 LSB, every corner | 0 LSB (step 257) at tt, ss_cold and ss_hot; ff_cold stops at 0.29 us | open at ff_cold | CI3 |
-| sine | at least 56 dB, tt | 60.15 dB (31 points, -1 dBFS) | met | CI3 |
-| power | at most 3.5 mW, tt | the gate-level run stops at 0.4 us; avdd alone with co-simulated logic 3.52 mW on the first landing | open | CI3, P1 |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | CI3 |
-| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 1.79 ns (ff_cold) to 2.64 ns (ss_hot); 2.03 ns and 1.81 ns at the two supply crossings | met | CI3, X1 |
+| staircase | at most 2 LSB, every corner | 0 LSB at tt, ss_cold and ss_hot (all 16 codes ideal); ff_cold stops with a timestep too small at 14.0 us | open at ff_cold | CI4 |
+| offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | 28 of 30 samples: mean -0.133 LSB, sigma 0.741 LSB, 3 sigma -2.36 to +2.09 LSB; 2 samples stop in simulation | open | CI4 |
+| offset, 300 samples | | 292 of 300 on the earlier design: mean -0.073 LSB, 3 sigma -1.86 to +1.71 LSB; not run on this design | open | O1 |
+| gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | 29 of 30 samples: mean -0.014 %, sigma 0.024 %, 3 sigma -0.085 % to +0.056 %, -0.043 % to +0.032 %; 1 sample stops in simulation 3.9 ns in | open | CI4 |
+| array_gain (array configuration) | within 0.1 %, every corner, no mismatch | -0.020 % (tt), -0.036 % (ss_hot), +0.038 % (ff_cold); ss_cold refused (a cycle 8 output outside its window); DRC clean, LVS match, layout fault caught | open at ss_cold | CI4 |
+| ota_gain | at least 80 dB, every corner | 103.5 dB (ss_hot) to 106.8 dB (ff_cold) | met | CI4 |
+| phase_margin | at least 60 degrees, worst slot network | 86.2 (ff_cold) to 87.1 degrees | met | CI4 |
+| cm_phase_margin | at least 45 degrees, worst slot network | 78.3 (ff_cold) to 79.6 degrees | met | CI4 |
+| booster_phase_margin | at least 45 degrees, every booster loop | 60.6 (ff_cold) to 64.6 degrees | met | CI4 |
+| settling | at most 0.25 LSB, every corner | 0.0046 (tt), 0.0040 (ss_cold), 0.036 (ss_hot), 0.0004 LSB (ff_cold) | met | CI4 |
+| startup | at most 1 LSB, every corner | 0 LSB (step 257) at the four corners | met | CI4 |
+| sine | at least 56 dB, tt | 59.79 dB (31 points, -1 dBFS) | met | CI4 |
+| power | at most 3.5 mW, tt | 3.540 mW (avdd 3.513 mW, dvdd 0.027 mW) with the drivers of 1 pF; 2.95 mW with the smaller drivers that were not kept | open | CI4, PW1 |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | CI4 |
+| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 1.79 ns (ff_cold) to 2.64 ns (ss_hot); 1.81 to 2.64 ns at the four crossings | met | CI4, X3 |
 | agreement, sndr, dnl_stretch | | the model is not written | open | |
 | flow_setup, flow_hold, flow_violations | | the flow is not set up | open | |
 
 With 0.5 ns of adverse skew the driver bench reads the top-plate switches fully off 0.17 ns (tt) to
 0.31 ns (ss_cold) before the first bottom-plate gate leaves its rail, and the closing gap before the
-OTA reset opens 0.87 ns (ff_cold) to 2.09 ns (ss_hot) (CI3). The staircase with the same skew gave all
-16 codes ideal at tt (K1), though its own measures of the applied skew failed in that run.
+OTA reset opens 0.87 ns (ff_cold) to 2.09 ns (ss_hot) (CI4). The staircase with the same skew
+(`make ordering-skew`) stops in simulation at 7.6 us at tt on this design.
+
+Most open rows are simulation stops, not misses: the whole-converter transient stops with 'timestep
+too small', without naming a node, a few nanoseconds after a falling clock edge in a few runs in
+thirty, and the settings tried against it are listed in `doc/failures.rst`. Smaller switch drivers
+that would meet the power row (2.95 mW in PW1) make these stops several times more frequent, so the
+drivers of 1 pF stay in the design.
 
 ## Simulation cost
 
 Whole-converter benches use gear integration with reltol 1e-3, a charge tolerance of 0.1 fC, abstol
-10 pA and vntol 10 uV (`benches/converter.inc`); `doc/failures.rst` lists the settings that stopped.
-The staircase ran at 56 CPU-seconds per simulated microsecond at tt and 60 at ff_cold (schematic array,
-run directly in ngspice with other simulations sharing the cores); the targets are 50 at tt and 100 at
-the slow corners.
+10 pA and vntol 10 uV (`benches/converter.inc`); the gate-level power bench runs at reltol 1e-4 with
+its clock and reset edges in 0.1 ns pieces (`benches/converter_gates.inc`). The table gives each
+bench's time a run in CI4, from its start to the end of its log, with eight runs sharing the eight
+cores; each run is one thread, so this is close to its CPU time.
 
-The table gives each run's time in CI3, from its start to the end of its log, with eight runs
-sharing the eight cores; each run is one thread, so this is close to its CPU time.
-
-| Bench | Simulated | Time per run (CI3) | Runs in CI |
+| Bench | Simulated | Time a run (CI4) | Runs in CI |
 |---|---|---|---|
-| staircase | 18.45 us | 1300 s at ss_cold, 1210 s at ss_hot (70 and 66 s/us); tt and ff_cold stopped within 20 s | 4 corners |
-| startup | 4.45 us | 316 to 343 s; ff_cold stopped within 14 s | 4 corners |
-| sine | 33.45 us | 2081 s (62 s/us) | tt |
-| offset | 1.03 us | 36 to 95 s a sample, 2456 s for 30 | 30 samples at tt |
-| power | 4.5 us | 98 s until it stops | tt |
-| stage_gain | two conversions, extracted array | 42 to 65 s a sample, 1529 s for 30 | 30 samples at tt |
-| settling | 0.95 us | 62 to 88 s; 390 s at ss_cold, where it stops | 4 corners |
-| ota_loop | AC, seven networks | 49 to 79 s | 4 corners, and 4 more for its fault |
-| driver | 265 ns | 49 to 61 s | 4 corners |
+| staircase | 18.45 us | 1617 s (ss_cold), 1453 s (ss_hot), 1555 s (tt), 1327 s (ff_cold) | 4 corners |
+| startup | 4.45 us | 363 s (ss_cold), 335 s (ss_hot), 359 s (tt), 391 s (ff_cold) | 4 corners |
+| sine | 33.45 us | 2708 s (tt) | tt |
+| offset | 1.05 us | 54 to 130 s a sample, 3078 s for 30 | 30 samples at tt |
+| power | 4.5 us | 2247 s (tt) | tt |
+| stage_gain | two conversions and a probe | 46 to 104 s a sample, 1932 s for 30 | 30 samples at tt |
+| settling | 0.95 us | 66 s (ss_cold), 61 s (ss_hot), 57 s (tt), 77 s (ff_cold) | 4 corners |
+| ota_loop | AC, seven networks | 94 s (ss_cold), 71 s (ss_hot), 62 s (tt), 88 s (ff_cold) | 4 corners, and 4 more for its fault |
+| driver | 265 ns | 66 s (ss_cold), 61 s (ss_hot), 53 s (tt), 58 s (ff_cold) | 4 corners |
 | array_gain (array configuration) | two conversions | 199 s for the four corners (L1) | 4 corners |
-| DRC, LVS, extraction of the array | | DRC 9 to 215 s, LVS and extraction about 5 s each | once, and LVS again for the layout fault |
-| logic | zero-delay Icarus | 1 s | once |
+| DRC, LVS, extraction of the array | | DRC 9 to 215 s, LVS and extraction about 5 s each (L1) | once, and LVS again for the layout fault |
+| logic | zero-delay Icarus | 1 s | once, and once for its fault |
 
-CI3 took 2,880 s of wall time (01:05 to 01:53 on 2026-12-23) and ended SIGNOFF FAIL on cyclic_adc:
-the failing rows above were not yet in `signoff/pending`, and the booster fault was not counted as
-caught because its faulted run at ff_cold stops with a reversed-feedback error instead of giving a
-gain. CI stops at the first failing configuration, so the array's configuration did not run in CI3 and
-CI did not print its CPU time. The array's figures come from **L1**, `signoff run -j 2
-signoff/mdac_array.toml` on the working tree just before commit 8308843, 2026-12-22 (5.5 CPU-minutes).
+CI4 took about 4,400 s of wall time (06:29 to 07:43 on 2026-12-23). cyclic_adc ended SIGNOFF OPEN
+(every failing row listed, both faults caught); mdac_array then ended SIGNOFF FAIL, because its
+array_gain bench refused its ss_cold run, so CI stopped before printing its CPU time. The runs above
+add up to about 303 CPU-minutes, over the 200 that CI is held to (`signoff/pending`). The array_gain
+row has since been listed; no clean-clone CI has run with that row.
 ## Open items
 
 `signoff/pending` lists every row and part of the specification that is not met or not built, with its
