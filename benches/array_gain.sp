@@ -181,13 +181,21 @@ rc7_dac_b g_c7_dac_b h_c7_dac_b 50
 
 * the sc-cmfb node has no dc path, so it and the outputs start where the cmfb holds them
 .ic v(xota.vcmfb)=0.86 v(outp)=1.5 v(outn)=1.5
+
+* comparator sr latches cleared; the strobes stay low, so a latch left metastable by the operating
+* point resolves later inside one long step and stops the run
+.ic v(xcmp_high.q)=0 v(xcmp_high.qb)={vdd} v(xcmp_low.q)=0 v(xcmp_low.qb)={vdd}
+.ic v(xcmp_fhigh.q)=0 v(xcmp_fhigh.qb)={vdd} v(xcmp_fmid.q)=0 v(xcmp_fmid.qb)={vdd}
+.ic v(xcmp_flow.q)=0 v(xcmp_flow.qb)={vdd}
 .options method=gear
 .save v(outp) v(outn) v(vinp) v(vinn)
 
 .control
 setplot const
 let vcm_in = 1.5
-let spread = 4e-3
+* The inputs lie 3 mV apart. At ss_cold the output common mode climbs to about 1.77 V by cycle 8,
+* so with 4 mV that cycle's upper output sat 0.53 V from vcm, outside the measurement's window.
+let spread = 3e-3
 let offset = 0
 set numdgt=10
 echo "* stage_gain bench readings" > stage_gain.txt
@@ -198,7 +206,7 @@ echo "* stage_gain bench readings" > stage_gain.txt
 * the two runs below are centred on minus the offset that cycle 2 shows
 alter vinp dc = 1.5
 alter vinn dc = 1.5
-tran 5n 300.5n
+tran 5n 300.5n 0 0.5n
 let residue = v(outp) - v(outn)
 let n = mean(time lt 300e-9)*length(time) - 1
 if n < 0 or n > length(time) - 2
@@ -227,7 +235,7 @@ foreach run 0 1
   end
   alter vinp dc = $&vp_set
   alter vinn dc = $&vn_set
-  tran 5n 900.5n
+  tran 5n 900.5n 0 0.5n
 
   * the input at the sampling edge, then both outputs at the edge that ends each slot,
   * interpolated between the two nearest points; scripts/stage_gain.tcl takes the gains

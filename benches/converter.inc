@@ -105,3 +105,8 @@ bvalid valid 0 v = u(v(q_valid)-dvdd/2)
 * it, Newton stalled on a resolving comparator unless abstol and vntol were relaxed to 10 pA and
 * 10 uV, which is below 1 % of an LSB.
 .options reltol=1e-3 method=gear klu chgtol=1e-13 abstol=1e-11 vntol=1e-5
+
+* Every bench on this harness caps its step at 0.5 ns on its tran line. Left free, the step grows to
+* about 2 ns while a strobe driver's rc node ramps and then spans the driver's trip, the strobe edge
+* and both latch decisions at once. Newton fails there with nan from the device models, and the run
+* ends with a timestep too small.

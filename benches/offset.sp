@@ -78,7 +78,7 @@ let logic_high = points[length(points) - 1]
 alter @vrst[pwl] = [ 0 $&logic_high 1n $&logic_high 2n 0 6n 0 7n $&logic_high ]
 alter @vclk[pulse] = [ 0 $&logic_high 40n 1n 1n 49n 100n ]
 
-tran 5n 1050n
+tran 5n 1050n 0 0.5n
 
 * a measure that fails leaves its sentinel, which the post script rejects
 let failed = -1e30

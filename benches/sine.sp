@@ -19,7 +19,7 @@ rinn inn_src vinn 50
 .include benches/converter.inc
 
 .save v(code) v(valid)
-.tran 5n 33.45u
+.tran 5n 33.45u 0 0.5n
 .meas tran samples param='record_samples'
 .meas tran cycles param='record_cycles'
 .meas tran amplitude_codes param='amplitude / lsb'

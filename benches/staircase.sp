@@ -44,7 +44,7 @@ rinn inn_src vinn 50
 .include benches/converter.inc
 
 .save v(code) v(valid)
-.tran 5n 18.45u
+.tran 5n 18.45u 0 0.5n
 .meas tran code_01 find v(code) at=3410n
 .meas tran valid_01 find v(valid) at=3410n
 .meas tran ideal_01 param='64'

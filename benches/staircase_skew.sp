@@ -232,68 +232,85 @@ bvalid valid 0 v = u(v(q_valid)-dvdd/2)
 .options reltol=1e-3 method=gear klu chgtol=1e-13 abstol=1e-11 vntol=1e-5
 
 .save v(code) v(valid) v(m_lt) v(m_dt) v(m_lb) v(m_db)
-.tran 5n 18.45u
-.meas tran code_01 find v(code) at=3410n
-.meas tran valid_01 find v(valid) at=3410n
-.meas tran ideal_01 param='64'
-.meas tran code_02 find v(code) at=4410n
-.meas tran valid_02 find v(valid) at=4410n
-.meas tran ideal_02 param='124'
-.meas tran code_03 find v(code) at=5410n
-.meas tran valid_03 find v(valid) at=5410n
-.meas tran ideal_03 param='184'
-.meas tran code_04 find v(code) at=6410n
-.meas tran valid_04 find v(valid) at=6410n
-.meas tran ideal_04 param='244'
-.meas tran code_05 find v(code) at=7410n
-.meas tran valid_05 find v(valid) at=7410n
-.meas tran ideal_05 param='304'
-.meas tran code_06 find v(code) at=8410n
-.meas tran valid_06 find v(valid) at=8410n
-.meas tran ideal_06 param='364'
-.meas tran code_07 find v(code) at=9410n
-.meas tran valid_07 find v(valid) at=9410n
-.meas tran ideal_07 param='424'
-.meas tran code_08 find v(code) at=10410n
-.meas tran valid_08 find v(valid) at=10410n
-.meas tran ideal_08 param='484'
-.meas tran code_09 find v(code) at=11410n
-.meas tran valid_09 find v(valid) at=11410n
-.meas tran ideal_09 param='544'
-.meas tran code_10 find v(code) at=12410n
-.meas tran valid_10 find v(valid) at=12410n
-.meas tran ideal_10 param='604'
-.meas tran code_11 find v(code) at=13410n
-.meas tran valid_11 find v(valid) at=13410n
-.meas tran ideal_11 param='664'
-.meas tran code_12 find v(code) at=14410n
-.meas tran valid_12 find v(valid) at=14410n
-.meas tran ideal_12 param='724'
-.meas tran code_13 find v(code) at=15410n
-.meas tran valid_13 find v(valid) at=15410n
-.meas tran ideal_13 param='784'
-.meas tran code_14 find v(code) at=16410n
-.meas tran valid_14 find v(valid) at=16410n
-.meas tran ideal_14 param='844'
-.meas tran code_15 find v(code) at=17410n
-.meas tran valid_15 find v(valid) at=17410n
-.meas tran ideal_15 param='904'
-.meas tran code_16 find v(code) at=18410n
-.meas tran valid_16 find v(valid) at=18410n
-.meas tran ideal_16 param='964'
 
 * applied skew, falling delay less rising delay in the first conversion: c1_top_sum falls at
 * 550 ns and rises at 1350 ns, c2_out is high in slot 1 from 450 ns to 550 ns. Each edge is read
-* where its control crosses half the logic supply, as the zero of a difference source, so that no
-* measure line needs an expression.
+* where its control crosses half the logic supply, as the zero of a difference source.
 bm_lt m_lt 0 v = v(q_c1_top_sum) - v(dvdd)/2
 bm_dt m_dt 0 v = v(c1_top_sum) - v(dvdd)/2
 bm_lb m_lb 0 v = v(q_c2_out) - v(dvdd)/2
 bm_db m_db 0 v = v(c2_out) - v(dvdd)/2
-.meas tran top_rise trig v(m_lt) val=0 rise=1 td=1300n targ v(m_dt) val=0 rise=1 td=1300n
-.meas tran top_fall trig v(m_lt) val=0 fall=1 td=500n targ v(m_dt) val=0 fall=1 td=500n
-.meas tran bottom_rise trig v(m_lb) val=0 rise=1 td=400n targ v(m_db) val=0 rise=1 td=400n
-.meas tran bottom_fall trig v(m_lb) val=0 fall=1 td=400n targ v(m_db) val=0 fall=1 td=400n
-.meas tran skew_top_ns param='(top_fall - top_rise)*1e9'
-.meas tran skew_bottom_ns param='(bottom_fall - bottom_rise)*1e9'
+
+.control
+tran 5n 18.45u 0 0.5n
+
+* codes against their ideal values
+* The ideal values are echoed from the control section, because a .meas param line of this deck
+* fails in numparam ("insertnumber: fails") and prints no value.
+meas tran code_01 find v(code) at=3410n
+meas tran valid_01 find v(valid) at=3410n
+echo "ideal_01 = 64"
+meas tran code_02 find v(code) at=4410n
+meas tran valid_02 find v(valid) at=4410n
+echo "ideal_02 = 124"
+meas tran code_03 find v(code) at=5410n
+meas tran valid_03 find v(valid) at=5410n
+echo "ideal_03 = 184"
+meas tran code_04 find v(code) at=6410n
+meas tran valid_04 find v(valid) at=6410n
+echo "ideal_04 = 244"
+meas tran code_05 find v(code) at=7410n
+meas tran valid_05 find v(valid) at=7410n
+echo "ideal_05 = 304"
+meas tran code_06 find v(code) at=8410n
+meas tran valid_06 find v(valid) at=8410n
+echo "ideal_06 = 364"
+meas tran code_07 find v(code) at=9410n
+meas tran valid_07 find v(valid) at=9410n
+echo "ideal_07 = 424"
+meas tran code_08 find v(code) at=10410n
+meas tran valid_08 find v(valid) at=10410n
+echo "ideal_08 = 484"
+meas tran code_09 find v(code) at=11410n
+meas tran valid_09 find v(valid) at=11410n
+echo "ideal_09 = 544"
+meas tran code_10 find v(code) at=12410n
+meas tran valid_10 find v(valid) at=12410n
+echo "ideal_10 = 604"
+meas tran code_11 find v(code) at=13410n
+meas tran valid_11 find v(valid) at=13410n
+echo "ideal_11 = 664"
+meas tran code_12 find v(code) at=14410n
+meas tran valid_12 find v(valid) at=14410n
+echo "ideal_12 = 724"
+meas tran code_13 find v(code) at=15410n
+meas tran valid_13 find v(valid) at=15410n
+echo "ideal_13 = 784"
+meas tran code_14 find v(code) at=16410n
+meas tran valid_14 find v(valid) at=16410n
+echo "ideal_14 = 844"
+meas tran code_15 find v(code) at=17410n
+meas tran valid_15 find v(valid) at=17410n
+echo "ideal_15 = 904"
+meas tran code_16 find v(code) at=18410n
+meas tran valid_16 find v(valid) at=18410n
+echo "ideal_16 = 964"
+
+* applied skew; a measure that fails leaves its sentinel, and no skew is printed then
+let failed = -1e30
+let top_rise = failed
+let top_fall = failed
+let bottom_rise = failed
+let bottom_fall = failed
+meas tran top_rise trig v(m_lt) val=0 rise=1 td=1300n targ v(m_dt) val=0 rise=1 td=1300n
+meas tran top_fall trig v(m_lt) val=0 fall=1 td=500n targ v(m_dt) val=0 fall=1 td=500n
+meas tran bottom_rise trig v(m_lb) val=0 rise=1 td=400n targ v(m_db) val=0 rise=1 td=400n
+meas tran bottom_fall trig v(m_lb) val=0 fall=1 td=400n targ v(m_db) val=0 fall=1 td=400n
+if top_rise > failed and top_fall > failed and bottom_rise > failed and bottom_fall > failed
+  let skew_top_ns = (top_fall - top_rise)*1e9
+  let skew_bottom_ns = (bottom_fall - bottom_rise)*1e9
+  echo "skew_top_ns = $&skew_top_ns"
+  echo "skew_bottom_ns = $&skew_bottom_ns"
+end
+.endc
 .end

@@ -18,7 +18,7 @@ rinn inn_src vinn 50
 .save v(code) v(valid)
 
 .control
-tran 5n 4.45u
+tran 5n 4.45u 0 0.5n
 
 * code and valid in the middle of conversions 3 and 4, read by scripts/startup.tcl
 meas tran code_03 find v(code) at=3410n

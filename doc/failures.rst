@@ -192,3 +192,33 @@ showed it.
      - the probe reads the cycle 4 residue over 16; sample 20 then gives +0.029 %. The same change
        to the release of C7 and C8 as in the settling bench stopped 3 samples in 30 instead of one,
        and was not kept
+   * - Whole-converter runs that stopped with 'timestep too small' a few nanoseconds after a falling
+       clock edge: offset samples 17 and 19 of 30, the staircase at ff_cold at 14.0 us, and stage_gain
+       sample 1 of 30 at 3.9 ns (run CI4)
+     - after a strobe driver's RC node starts to ramp, the step control doubles the step up to about
+       2.1 ns, and that step spans the driver's trip, the strobe edge and both latch decisions.
+       Newton fails on it with NaN from the PSP models, and ngspice retries from the NaN iterate down
+       to its least step. In stage_gain the operating point also left the SR latches on their
+       metastable point, with the strobes held low, and a latch resolved inside one long step
+     - a maximum step of 0.5 ns on the tran line of every whole-converter, stage gain and settling
+       bench, and the SR latches of both stage gain benches cleared by .ic, as in the offset bench.
+       Run D1: all 30 offset samples and all 30 stage_gain samples run (samples 17 and 19 read
+       +0.041 and +0.428 LSB), the staircase at ff_cold gives all 16 codes ideal, and an offset
+       sample takes 69 s to 104 s with eight runs sharing the cores, against 54 s to 130 s in CI4
+   * - Array configuration, array_gain at ss_cold: the bench refused its run, with the upper output of
+       cycle 8 0.53 V from vcm, outside the measurement's 0.5 V window (run CI4)
+     - not the differential residue but the output common mode, which climbs from 1.61 V in cycle 1
+       to 1.77 V in cycle 8 at ss_cold (1.54 V to 1.60 V at tt). The OTA tail sits in triode with
+       78 mV across it at the sampling instant, and the summing nodes' common mode, which nothing
+       holds during the eight cycles, falls from 0.93 V to 0.87 V; the tail's drain follows it down
+       to 34 mV, so the CMFB raises the tail gate from 0.98 V to 1.12 V (vbn 0.90 V), and the output
+       common mode rises with it (run D1, the array_gain deck with the common modes saved)
+     - the two inputs of both stage gain benches lie 3 mV apart instead of 4 mV, so that cycle 8
+       swings 0.19 V a side. array_gain then reads -0.044 % at ss_cold and the stage gain bench
+       -0.014 % at the slow, cold, 3.6 V crossing (run D1). The small drain voltage of the tail at
+       ss_cold is not changed here
+   * - Power bench at reltol 1e-3, for CPU time: with a 0.5 ns step cap it stopped with 'timestep too
+       small' at 0.71 us, and with a 0.1 ns cap at 0.35 us, 'node vinp' both times (run D1)
+     - the kit's 1.2 V cells, as in the entry above on the power bench; the stops fall between clock
+       edges, where the comparator outputs reach the logic
+     - not used; the power bench stays at reltol 1e-4 with its 0.1 ns clock pieces and no cap
