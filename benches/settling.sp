@@ -147,7 +147,7 @@ rc7_dac l_c7_dac q_c7_dac 50
 .control
 * reltol 1e-4 moved each error by under 3 uV at the residue and cost twice as much
 option reltol=1e-3
-tran 5n 950n 0 0.5n
+tran 5n 950n
 set numdgt=10
 echo "* settling bench readings" > settling.txt
 let stop_time = time[length(time) - 1]

@@ -110,10 +110,9 @@ aout [
 
 * skewed logic outputs
 * Every control opens late against every closing: each one's falling edge waits for an RC copy of
-* itself at an or2 gate, and its rising edge does not. The RC gives the bottom-plate controls 0.5 ns
-* and the top-plate ones 1.0 ns at tt, so a top plate also opens 0.5 ns after a bottom plate on
-* the same edge. The strobes and the reset keep the plain buffer, which leaves the reset pair
-* without skew.
+* itself at an or2 gate, and its rising edge does not. The top-plate controls get the longer RC, so
+* a top plate also opens after a bottom plate on the same edge; the deck prints both skews. The
+* strobes and the reset keep the plain buffer, which leaves the reset pair without skew.
 .param skew_top = 25u
 .param skew_bottom = 10u
 

@@ -17,13 +17,21 @@ Runs
   schematic. The stage gain bench at the slow, cold, 3.6 V crossing ran before its offset probe
   was moved to cycle 4; run again with the new probe it gave the same miss. The settling bench at
   that crossing ran with the C7, C8 and DAC bus release at 2 ns; at the other three it ran at 12 ns.
+- **X4**: the three items that failed in X3, run again on the design of X3 with the benches of
+  commit 5468812 (a 0.5 ns step cap on every converter bench, the stage gain inputs 3 mV apart),
+  2026-12-23, each by ``signoff sim`` at its crossing. The staircase at the slow, cold, 3.6 V
+  crossing was also run from the same deck with a 0.25 ns cap and with the default charge
+  tolerance of 0.01 fC in place of the harness' 0.1 fC.
 
-Two items fail at the crossings and stand in ``signoff/pending`` under ``crossings``: the staircase at
-the slow, cold, 3.6 V crossing and the startup bench with slow transistors and fast passives stop
-with 'timestep too small' while the bias lines come up (0.33 us and 0.29 us), and the stage gain
-bench at the slow, cold, 3.6 V crossing refuses its run because an output of cycle 8 lies 0.54 V
-from vcm, outside its 0.5 V window. The opening order of the top plates before the bottom plates is
-only 0.003 ns with slow transistors and fast passives.
+In X3 the staircase at the slow, cold, 3.6 V crossing and the startup bench with slow transistors
+and fast passives stopped with 'timestep too small' while the bias lines came up, and the stage gain
+bench at the slow, cold, 3.6 V crossing refused its run. In X4 the startup bench and the stage gain
+bench are met. The staircase there now passes power-up but still stops, at 5.3 us with the 0.5 ns
+cap and at 3.9 us with a 0.25 ns cap, a few nanoseconds after a falling clock edge, with a NaN in
+the Newton iterate. With the default charge tolerance the same deck runs through and gives all 16
+codes ideal, so the converter works at that crossing; the stop with the harness' charge tolerance
+stands in ``signoff/pending`` under ``crossings``. The opening order of the top plates before the
+bottom plates is only 0.003 ns with slow transistors and fast passives.
 
 .. list-table::
    :header-rows: 1
@@ -87,9 +95,9 @@ only 0.003 ns with slow transistors and fast passives.
    * - mdac, ota
      - stage_gain
      - ss, -40 C, 3.6 V / 1.08 V
-     - no figure: an output of cycle 8 lies 0.54 V from vcm
-     - open
-     - X3
+     - -0.0138 % (inputs 3 mV apart; with 4 mV an output of cycle 8 lay 0.54 V from vcm in X3)
+     - met
+     - X4
    * - converter
      - startup
      - ss -40 C 3.6 V, ff 85 C 3.0 V, ff transistors with slow passives
@@ -99,15 +107,16 @@ only 0.003 ns with slow transistors and fast passives.
    * - converter
      - startup
      - ss transistors, fast passives
-     - stops at 0.29 us
-     - open
-     - X3
+     - 0 LSB (step 257); stopped at 0.29 us in X3
+     - met
+     - X4
    * - converter
      - staircase
      - ss, -40 C, 3.6 V / 1.08 V
-     - stops at 0.33 us
-     - open
-     - X3
+     - all 16 codes ideal with the default charge tolerance (2048 CPU-s); stops at 5.3 us with the
+       harness' 0.1 fC (0.33 us in X3)
+     - works, stop listed
+     - X4
 
 Before the OTA reset driver's late_on delay was lengthened, the reset gap read -0.13 ns at ff_cold
 and -0.34 ns at the fast, hot, 3.0 V crossing: the reset switch began to open before the slot 1

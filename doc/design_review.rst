@@ -50,8 +50,8 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
    * - Stage-gain budget has no room for unequal layout coupling
      - serious
      - Cu of 1200 um2, C3/C4 and C7/C8 routed identically, mean below 0.02 %
-     - stage_gain bench on the schematic array; the extracted array is not drawn yet and stands in
-       ``signoff/pending``
+     - stage_gain bench on the extracted array (gain_error row, 30 samples) and the array's own
+       array_gain row at the four corners
    * - Offset budget lies inside the spread of a 30-sample estimate
      - serious
      - input pair and PMOS loads of at least 100 um2 each
@@ -99,8 +99,9 @@ A second reading of the plan found six more faults, each with a failing case.
        its input 0.5 ns early the reset began to open before the slot 1 feedback switches closed at
        ff_cold and at ff 85 C 3.0 V
      - driver bench at both crossings and the four corners; ``make crossings`` with its table in
-       ``doc/crossings.rst`` (run once on this design; the staircase at the slow, cold, 3.6 V
-       crossing stops in simulation, ``signoff/pending``)
+       ``doc/crossings.rst`` (runs X3 and X4; the staircase at the slow, cold, 3.6 V crossing gives
+       all 16 codes ideal with the default charge tolerance and stops in simulation with the
+       harness' 0.1 fC, ``signoff/pending``)
    * - The DAC switch of C1 opening with its summing-node switch leaves up to 100 fC, 3.6 LSB at
        the input, that depends on D1
      - serious
@@ -108,9 +109,9 @@ A second reading of the plan found six more faults, each with a failing case.
        late_off flavour of the drivers inside adc_core (input, output, DAC bus and DAC select
        switches)
      - driver bench with 0.5 ns of adverse skew on every ordered pair at every corner (each pair's
-       gap printed); the staircase with the same skew at tt (``make ordering-skew``) gave all 16
-       codes ideal on the design before the last booster change and stops in simulation at 7.6 us
-       on this one (``signoff/pending``)
+       gap printed); the staircase with every opening control late at tt (``make ordering-skew``,
+       run K1) gives all 16 codes ideal, but the top plates open only 0.39 ns after the bottom plates
+       there, short of the 0.5 ns asked (``signoff/pending``)
    * - Routed logic outputs 3 ns apart pass both slack rows and sample signal-dependent charge
      - serious
      - switch outputs from flip-flops: the CMFB phases are now two registers that alternate each
@@ -124,8 +125,8 @@ A second reading of the plan found six more faults, each with a failing case.
      - serious
      - the stage_gain figure is the signed gain error of largest magnitude over cycles 1 to 8, with
        inputs that keep every cycle out of clipping
-     - stage_gain bench on the extracted array (gain_error row, 30 samples; one sample stops in
-       simulation, ``signoff/pending``) and the array_gain row of the array's own configuration.
+     - stage_gain bench on the extracted array (gain_error row, 30 samples) and the array_gain row
+       of the array's own configuration.
        The 30 samples also showed a fault of the vcmi replica, whose tail had too little margin
        against mismatch; it was mended in the bias cell
    * - The common-mode loop in slot 0, the lightest load, can oscillate before every conversion

@@ -200,8 +200,8 @@ showed it.
        Newton fails on it with NaN from the PSP models, and ngspice retries from the NaN iterate down
        to its least step. In stage_gain the operating point also left the SR latches on their
        metastable point, with the strobes held low, and a latch resolved inside one long step
-     - a maximum step of 0.5 ns on the tran line of every whole-converter, stage gain and settling
-       bench, and the SR latches of both stage gain benches cleared by .ic, as in the offset bench.
+     - a maximum step of 0.5 ns on the tran line of every whole-converter and stage gain bench, and
+       the SR latches of both stage gain benches cleared by .ic, as in the offset bench.
        Run D1: all 30 offset samples and all 30 stage_gain samples run (samples 17 and 19 read
        +0.041 and +0.428 LSB), the staircase at ff_cold gives all 16 codes ideal, and an offset
        sample takes 69 s to 104 s with eight runs sharing the cores, against 54 s to 130 s in CI4
@@ -222,3 +222,23 @@ showed it.
      - the kit's 1.2 V cells, as in the entry above on the power bench; the stops fall between clock
        edges, where the comparator outputs reach the logic
      - not used; the power bench stays at reltol 1e-4 with its 0.1 ns clock pieces and no cap
+   * - Staircase at ss, -40 C, 3.6 V / 1.08 V with the 0.5 ns step cap: 'timestep too small' at
+       5.31 us, 7 ns after a falling clock edge; with a 0.25 ns cap at 3.91 us (run X4)
+     - not isolated. ``set ngdebug`` shows a NaN Newton iterate ('node vinp is nan'), the mechanism of
+       the entry above, which a shorter step does not prevent here
+     - none in the harness. With the default charge tolerance of 0.01 fC the same deck runs through
+       and gives all 16 codes ideal (X4), at about 1.65 times the CPU of 0.1 fC, which CI's budget
+       does not allow on every bench; listed under ``crossings``
+   * - Skewed staircase (``make ordering-skew``): the post script refused the run with 'unreadable
+       value in: ideal_01 = failed', although the log held all 16 codes ideal
+     - the deck's ``.meas tran ideal_NN param='N'`` lines fail in ngspice's numparam ('insertnumber:
+       fails') in this deck, while the same lines work in the plain staircase; the two skew measures
+       failed the same way
+     - the measures run from a control section, which echoes the ideal codes and takes the applied
+       skews with let
+   * - Settling bench with the same 0.5 ns step cap (run CI5): at ss_hot the bench refused its run,
+       the held slot 1 residue still moving by 0.0204 LSB against its bound, and the tt figure moved
+       from 0.0046 LSB to 0.0087 LSB
+     - the settling figures are a few thousandths of an LSB, so the step sequence alone moves them;
+       the bench had never stopped, and the cap was added to it only for uniformity
+     - the settling bench runs without the cap, as in CI4
