@@ -55,7 +55,8 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
    * - Offset budget lies inside the spread of a 30-sample estimate
      - serious
      - input pair and PMOS loads of at least 100 um2 each
-     - offset bench, 30 samples in CI; the 300-sample run is not made yet
+     - offset bench, 30 samples in CI (3 sigma -2.28 to +2.06 LSB, run CI6), and 300 samples once by
+       ``make offset-300`` (3 sigma -2.35 to +2.28 LSB, run O2 of the README)
    * - The CPU budget left out the model's block benches, faults and gate-level power
      - serious
      - a timed slice first, short benches for faults, the sine bench with its own time limit

@@ -77,75 +77,94 @@ The test command is `make test`.
 The converter benches simulate the drawn array, extracted by signoff (capacitance only); every other
 block is its schematic. The runs are named in the last column:
 
-- **CI4**: the whole of CI on a clean clone of the landing commit, 2026-12-23 (`HOME=$(mktemp -d)
+- **CI6**: the whole of CI on a clean clone of commit 5c542ec, 2026-12-23 (`HOME=$(mktemp -d)
   CI=true bash .ci/run`, eight cores): four corners, 30 mismatch samples for offset and stage_gain,
   the extracted array in every converter bench;
-- **X3**: `make crossings` on the same design, 2026-12-23 (`doc/crossings.rst`);
-- **L1**: `signoff run -j 2 signoff/mdac_array.toml` on the working tree just before commit 8308843,
-  2026-12-22 (extracted array; the array has not changed since);
-- **PW1**: the power bench at tt with the scaled switch drivers that were not kept (see
-  `doc/failures.rst`), 2026-12-23;
-- **O1**: the offset bench with 300 samples at tt on the design of commit 75a5778, 2026-12-22.
+- **CI5**: the same on commit 5468812, the same day; it differs from CI6 only in the settling bench,
+  whose step cap made it refuse its ss_hot run (`doc/failures.rst`), so CI stopped before the
+  array configuration;
+- **D1**: single benches by `signoff sim` on the working tree before commit 5468812, 2026-12-23
+  (array_gain at the four corners, the array_gain deck with its common modes saved, the power
+  bench trials);
+- **X3**, **X4**: `make crossings` and the rerun of its three failed items (`doc/crossings.rst`);
+- **K1**: `make ordering-skew` on commit 5468812, 2026-12-23;
+- **PW1**: the power bench at tt with the scaled switch drivers that were not kept (`doc/failures.rst`),
+  2026-12-23;
+- **O2**: `make offset-300` (300 fixed-seed samples at tt) on commit 5c542ec, 2026-12-23.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| staircase | at most 2 LSB, every corner | 0 LSB at tt, ss_cold and ss_hot (all 16 codes ideal); ff_cold stops with a timestep too small at 14.0 us | open at ff_cold | CI4 |
-| offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | 28 of 30 samples: mean -0.133 LSB, sigma 0.741 LSB, 3 sigma -2.36 to +2.09 LSB; 2 samples stop in simulation | open | CI4 |
-| offset, 300 samples | | 292 of 300 on the earlier design: mean -0.073 LSB, 3 sigma -1.86 to +1.71 LSB; not run on this design | open | O1 |
-| gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | 29 of 30 samples: mean -0.014 %, sigma 0.024 %, 3 sigma -0.085 % to +0.056 %, -0.043 % to +0.032 %; 1 sample stops in simulation 3.9 ns in | open | CI4 |
-| array_gain (array configuration) | within 0.1 %, every corner, no mismatch | -0.020 % (tt), -0.036 % (ss_hot), +0.038 % (ff_cold); ss_cold refused (a cycle 8 output outside its window); DRC clean, LVS match, layout fault caught | open at ss_cold | CI4 |
-| ota_gain | at least 80 dB, every corner | 103.5 dB (ss_hot) to 106.8 dB (ff_cold) | met | CI4 |
-| phase_margin | at least 60 degrees, worst slot network | 86.2 (ff_cold) to 87.1 degrees | met | CI4 |
-| cm_phase_margin | at least 45 degrees, worst slot network | 78.3 (ff_cold) to 79.6 degrees | met | CI4 |
-| booster_phase_margin | at least 45 degrees, every booster loop | 60.6 (ff_cold) to 64.6 degrees | met | CI4 |
-| settling | at most 0.25 LSB, every corner | 0.0046 (tt), 0.0040 (ss_cold), 0.036 (ss_hot), 0.0004 LSB (ff_cold) | met | CI4 |
-| startup | at most 1 LSB, every corner | 0 LSB (step 257) at the four corners | met | CI4 |
-| sine | at least 56 dB, tt | 59.79 dB (31 points, -1 dBFS) | met | CI4 |
-| power | at most 3.5 mW, tt | 3.540 mW (avdd 3.513 mW, dvdd 0.027 mW) with the drivers of 1 pF; 2.95 mW with the smaller drivers that were not kept | open | CI4, PW1 |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | CI4 |
-| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 1.79 ns (ff_cold) to 2.64 ns (ss_hot); 1.81 to 2.64 ns at the four crossings | met | CI4, X3 |
+| staircase | at most 2 LSB, every corner | 0 LSB at the four corners (all 16 codes ideal) | met | CI6 |
+| offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | mean -0.107 LSB, sigma 0.724 LSB, 3 sigma -2.28 to +2.06 LSB | met | CI6 |
+| offset, 300 samples (once, outside CI) | | all 300 samples: mean -0.031 LSB, sigma 0.772 LSB, 3 sigma -2.35 to +2.28 LSB, extremes -2.14 and +2.21 LSB | within the limit | O2 |
+| gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | mean -0.018 %, sigma 0.023 %, 3 sigma -0.086 % to +0.050 % | met | CI6 |
+| array_gain (array configuration) | within 0.1 %, every corner, no mismatch | -0.0208 % (tt), -0.0441 % (ss_cold), -0.0505 % (ss_hot), +0.0373 % (ff_cold); DRC clean, LVS match, layout fault caught | met | CI6 |
+| array_gain_budget (stretch) | within 0.02 % | missed at every corner, largest -0.0505 % (ss_hot) | stretch | CI6 |
+| ota_gain | at least 80 dB, every corner | 103.5 dB (ss_hot) to 106.8 dB (ff_cold) | met | CI6 |
+| phase_margin | at least 60 degrees, worst slot network | 86.2 (ff_cold) to 87.1 degrees | met | CI6 |
+| cm_phase_margin | at least 45 degrees, worst slot network | 78.3 (ff_cold) to 79.6 degrees | met | CI6 |
+| booster_phase_margin | at least 45 degrees, every booster loop | 60.6 (ff_cold) to 64.6 degrees | met | CI6 |
+| settling | at most 0.25 LSB, every corner | 0.0046 (tt), 0.0040 (ss_cold), 0.036 (ss_hot), 0.0004 LSB (ff_cold) | met | CI6 |
+| startup | at most 1 LSB, every corner | 0 LSB (step 257) at the four corners | met | CI6 |
+| sine | at least 56 dB, tt | 61.34 dB (31 points, -1 dBFS) | met | CI6 |
+| power | at most 3.5 mW, tt | 3.540 mW with the drivers of 1 pF; 2.95 mW with the smaller drivers that were not kept | open | CI6, PW1 |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | CI6 |
+| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 1.79 ns (ff_cold) to 2.64 ns (ss_hot); 1.81 to 2.64 ns at the four crossings | met | CI6, X3 |
 | agreement, sndr, dnl_stretch | | the model is not written | open | |
 | flow_setup, flow_hold, flow_violations | | the flow is not set up | open | |
 
 With 0.5 ns of adverse skew the driver bench reads the top-plate switches fully off 0.17 ns (tt) to
 0.31 ns (ss_cold) before the first bottom-plate gate leaves its rail, and the closing gap before the
-OTA reset opens 0.87 ns (ff_cold) to 2.09 ns (ss_hot) (CI4). The staircase with the same skew
-(`make ordering-skew`) stops in simulation at 7.6 us at tt on this design.
+OTA reset opens 0.87 ns (ff_cold) to 2.09 ns (ss_hot) (CI6). The staircase with
+every opening control late (`make ordering-skew`) gives all 16 codes ideal at tt, but the skews that
+it prints leave a top plate opening only 0.39 ns after a bottom plate, short of the 0.5 ns that the
+check asks (K1, `signoff/pending`).
 
-Most open rows are simulation stops, not misses: the whole-converter transient stops with 'timestep
-too small', without naming a node, a few nanoseconds after a falling clock edge in a few runs in
-thirty, and the settings tried against it are listed in `doc/failures.rst`. Smaller switch drivers
-that would meet the power row (2.95 mW in PW1) make these stops several times more frequent, so the
-drivers of 1 pF stay in the design.
+Every whole-converter and stage gain bench caps its step at 0.5 ns. Without the cap the step
+control let one step of about 2 ns span a strobe driver's trip and both latch decisions, Newton
+failed with NaN from the device models, and a few runs in thirty stopped with 'timestep too small'.
+With the cap every offset and stage_gain sample and every corner runs through. One stop of the same
+kind is left, outside CI: the staircase at the slow, cold, 3.6 V / 1.08 V crossing stops at 5.3 us
+with the harness' charge tolerance of 0.1 fC and runs through, all 16 codes ideal, with the default
+0.01 fC (X4).
+
+At ss_cold the OTA's output common mode climbs from 1.61 V in cycle 1 to 1.77 V in cycle 8 of the
+stage gain bench, because the tail sits in triode with 34 mV to 78 mV across it while the summing
+nodes' common mode falls over the eight cycles (D1, `doc/failures.rst`). The rows are met with it;
+the stage gain benches set their inputs 3 mV apart so that cycle 8 stays inside the measurement's
+window.
 
 ## Simulation cost
 
 Whole-converter benches use gear integration with reltol 1e-3, a charge tolerance of 0.1 fC, abstol
-10 pA and vntol 10 uV (`benches/converter.inc`); the gate-level power bench runs at reltol 1e-4 with
-its clock and reset edges in 0.1 ns pieces (`benches/converter_gates.inc`). The table gives each
-bench's time a run in CI4, from its start to the end of its log, with eight runs sharing the eight
-cores; each run is one thread, so this is close to its CPU time.
+10 pA, vntol 10 uV and a 0.5 ns step cap (`benches/converter.inc`); the gate-level power bench runs
+at reltol 1e-4 with its clock and reset edges in 0.1 ns pieces and no cap (`benches/converter_gates.inc`).
+The table gives each bench's time a run in CI6, from its start to the end of its log, with up to
+eight runs sharing the eight cores; each run is one thread, so this is close to its CPU time.
 
-| Bench | Simulated | Time a run (CI4) | Runs in CI |
+| Bench | Simulated | Time a run (CI6) | Runs in CI |
 |---|---|---|---|
-| staircase | 18.45 us | 1617 s (ss_cold), 1453 s (ss_hot), 1555 s (tt), 1327 s (ff_cold) | 4 corners |
-| startup | 4.45 us | 363 s (ss_cold), 335 s (ss_hot), 359 s (tt), 391 s (ff_cold) | 4 corners |
-| sine | 33.45 us | 2708 s (tt) | tt |
-| offset | 1.05 us | 54 to 130 s a sample, 3078 s for 30 | 30 samples at tt |
-| power | 4.5 us | 2247 s (tt) | tt |
-| stage_gain | two conversions and a probe | 46 to 104 s a sample, 1932 s for 30 | 30 samples at tt |
-| settling | 0.95 us | 66 s (ss_cold), 61 s (ss_hot), 57 s (tt), 77 s (ff_cold) | 4 corners |
-| ota_loop | AC, seven networks | 94 s (ss_cold), 71 s (ss_hot), 62 s (tt), 88 s (ff_cold) | 4 corners, and 4 more for its fault |
-| driver | 265 ns | 66 s (ss_cold), 61 s (ss_hot), 53 s (tt), 58 s (ff_cold) | 4 corners |
-| array_gain (array configuration) | two conversions | 199 s for the four corners (L1) | 4 corners |
-| DRC, LVS, extraction of the array | | DRC 9 to 215 s, LVS and extraction about 5 s each (L1) | once, and LVS again for the layout fault |
-| logic | zero-delay Icarus | 1 s | once, and once for its fault |
+| staircase | 18.45 us | 1441 s (tt), 1467 s (ss_cold), 1374 s (ss_hot), 1534 s (ff_cold) | 4 corners |
+| startup | 4.45 us | 339 s (tt), 317 s (ss_cold), 304 s (ss_hot), 368 s (ff_cold) | 4 corners |
+| sine | 33.45 us | 2837 s (tt); 2279 s in CI5 | tt |
+| offset | 1.05 us | 72 to 118 s a sample, 2516 s for 30 | 30 samples at tt |
+| power | 4.5 us | 1807 s (tt); 1567 s in CI5 | tt |
+| stage_gain | two conversions and a probe | 67 to 92 s a sample, 2255 s for 30 | 30 samples at tt |
+| settling | 0.95 us | 62 s (tt), 51 s (ss_cold), 42 s (ss_hot), 50 s (ff_cold) | 4 corners |
+| ota_loop | AC, seven networks | 57 s (tt), 81 s (ss_cold), 60 s (ss_hot), 86 s (ff_cold) | 4 corners, and 4 more for its fault (67 to 93 s) |
+| driver | 265 ns | 44 s (tt), 44 s (ss_cold), 38 s (ss_hot), 41 s (ff_cold) | 4 corners |
+| array_gain (array configuration) | two conversions | 80 s (tt), 118 s (ss_cold), 78 s (ss_hot), 87 s (ff_cold) | 4 corners |
+| DRC, LVS, extraction of the array | | 20 s, 5 s, 5 s | once, and LVS again for the layout fault |
+| logic | zero-delay Icarus | 28 s | once, and once for its fault |
 
-CI4 took about 4,400 s of wall time (06:29 to 07:43 on 2026-12-23). cyclic_adc ended SIGNOFF OPEN
-(every failing row listed, both faults caught); mdac_array then ended SIGNOFF FAIL, because its
-array_gain bench refused its ss_cold run, so CI stopped before printing its CPU time. The runs above
-add up to about 303 CPU-minutes, over the 200 that CI is held to (`signoff/pending`). The array_gain
-row has since been listed; no clean-clone CI has run with that row.
+CI6 took 4,365 s of wall time (15:04 to 16:17 on 2026-12-23) and printed 297.3 CPU-minutes of user
+time and 0.6 of system time, about 298 CPU-minutes, over the 200 that CI is held to
+(`signoff/pending`). cyclic_adc ended SIGNOFF OPEN (every failing row listed, both faults caught)
+and mdac_array SIGNOFF PASS. For its last 50 minutes a 300-sample offset run shared the machine with
+six runs, so the sine and power times above are longer than in CI5, where nothing else ran; CI5's
+runs of the same benches add up to 264 CPU-minutes before its stop. The largest items of CI6 are the
+four staircases (97 minutes), the sine (47), the 30 offset samples (42), the 30 stage_gain samples
+(38), the power bench (30) and the four startup runs (22).
 ## Open items
 
 `signoff/pending` lists every row and part of the specification that is not met or not built, with its
