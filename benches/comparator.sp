@@ -29,13 +29,13 @@ rvrefn vrefn_s vrefn 50
 vvcm vcm_s 0 1.5
 rvcm vcm_s vcm 50
 
-* strobes: sub-adc pair and flash triple, each from its own level_up
+* strobes: sub-adc pair and flash triple, each from its own strobe driver
 vclk clk_s 0 pulse(0 {dvdd} 2n 1n 1n 49n 100n)
 rclk clk_s clk 50
 xbs clk_sub clk dvdd 0 sg13g2_buf_1
 xbf clk_flash clk dvdd 0 sg13g2_buf_1
-xls clk_sub strobe_sub strobe_sub_b dvdd avdd 0 level_up
-xlf clk_flash strobe_flash strobe_flash_b dvdd avdd 0 level_up
+xls clk_sub strobe_sub dvdd avdd 0 level_up_strobe drive=0.75
+xlf clk_flash strobe_flash dvdd avdd 0 level_up_strobe drive=1
 
 * comparators under test
 vhp hp_s 0 pwl(0 {1.5+pre_high/2} 70n {1.5+pre_high/2} 71n {1.5+d_high/2})

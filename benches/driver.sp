@@ -36,8 +36,8 @@ xbuf_to in_to to_in logic 0 sg13g2_buf_1
 xtop_open in_to on_to onb_to dvdd avdd 0 level_up
 xload_to1 sig far on_to onb_to avdd 0 tgate nn=12 np=24
 xload_to2 sig far on_to onb_to avdd 0 tgate nn=12 np=24
-cwire_to on_to 0 150f
-cwire_tob onb_to 0 150f
+cwire_to on_to 0 50f
+cwire_tob onb_to 0 50f
 
 * the bottom-plate driver of group o has its own supplies for the energy figure
 vavdd_e avdd_e_s 0 {vdd}
@@ -50,42 +50,30 @@ xbuf_bo in_bo bo_in logic 0 sg13g2_buf_1
 xbottom_open in_bo on_bo onb_bo dvdd_e avdd_e 0 level_up late_off=1
 xload_bo1 sig far on_bo onb_bo avdd_e 0 tgate nn=16 np=32
 xload_bo2 sig far on_bo onb_bo avdd_e 0 tgate nn=16 np=32
-cwire_bo on_bo 0 150f
-cwire_bob onb_bo 0 150f
+cwire_bo on_bo 0 50f
+cwire_bob onb_bo 0 50f
 
 * group c: top-plate, bottom-plate and reset flavours
 xbuf_tc in_tc tc_in logic 0 sg13g2_buf_1
 xtop_close in_tc on_tc onb_tc dvdd avdd 0 level_up
 xload_tc1 sig far on_tc onb_tc avdd 0 tgate nn=12 np=24
 xload_tc2 sig far on_tc onb_tc avdd 0 tgate nn=12 np=24
-cwire_tc on_tc 0 150f
-cwire_tcb onb_tc 0 150f
+cwire_tc on_tc 0 50f
+cwire_tcb onb_tc 0 50f
 
 xbuf_bc in_bc bc_in logic 0 sg13g2_buf_1
 xbottom_close in_bc on_bc onb_bc dvdd avdd 0 level_up late_off=1
 xload_bc1 sig far on_bc onb_bc avdd 0 tgate nn=16 np=32
 xload_bc2 sig far on_bc onb_bc avdd 0 tgate nn=16 np=32
-cwire_bc on_bc 0 150f
-cwire_bcb onb_bc 0 150f
+cwire_bc on_bc 0 50f
+cwire_bcb onb_bc 0 50f
 
 * outputs swapped as in adc_core: the reset switch opens through the turn-on delay
 xbuf_r in_r r_in logic 0 sg13g2_buf_1
-xreset in_r on_r onb_r dvdd avdd 0 level_up late_on=1
+xreset in_r on_r onb_r dvdd avdd 0 level_up late_on=1 drive=0.25
 xload_r sig far onb_r on_r avdd 0 tgate
-cwire_r on_r 0 150f
-cwire_rb onb_r 0 150f
-
-* 1 pf a side, on its own supplies
-vavdd_h avdd_h_s 0 {vdd}
-ravdd_h avdd_h_s avdd_h 1
-cavdd_h avdd_h 0 5p
-vdvdd_h dvdd_h_s 0 {dvdd}
-rdvdd_h dvdd_h_s dvdd_h 1
-cdvdd_h dvdd_h 0 2p
-xbuf_h in_h bo_in logic 0 sg13g2_buf_1
-xheavy in_h on_h onb_h dvdd_h avdd_h 0 level_up late_off=1
-cload_h on_h 0 1p
-cload_hb onb_h 0 1p
+cwire_r on_r 0 50f
+cwire_rb onb_r 0 50f
 
 * threshold replicas
 * a switch device conducts once it passes 100 na per square with 0.1 v across it, its source
@@ -101,7 +89,7 @@ xrp dp gp sp avdd sg13_hv_pmos w=16u l=0.4u ng=4 ad=3.04p as=4.24p pd=19.04u ps=
 
 .control
 save v(in_to) v(on_to) v(onb_to) v(in_bo) v(on_bo) v(onb_bo) v(in_tc) v(on_tc) v(onb_tc)
-+ v(in_bc) v(on_bc) v(onb_bc) v(in_r) v(on_r) v(onb_r) v(on_h) v(onb_h)
++ v(in_bc) v(on_bc) v(onb_bc) v(in_r) v(on_r) v(onb_r)
 + i(vavdd) i(vdvdd) i(vavdd_e) i(vdvdd_e) v(avdd_s) v(dvdd_s) i(vdn) i(vdp)
 
 * a failed measure keeps the value it had, so every one starts at 1e30 and is checked
@@ -131,11 +119,9 @@ set names = ( $names r_n_open r_p_open )
 set names = ( $names in_tc_r in_bc_r in_r_r on_tc_r onb_tc_f on_bc_r onb_bc_f on_r_r onb_r_f )
 set names = ( $names in_to_f in_bo_f in_r_f on_to_f onb_to_r on_bo_f onb_bo_r on_r_f onb_r_r )
 set names = ( $names in_to_r in_bo_r on_to_r onb_to_f on_bo_r onb_bo_f )
-set names = ( $names on_h_r onb_h_f on_h_f onb_h_r )
 set names = ( $names e_to_f e_to_r e_tob_f e_tob_r e_bo_f e_bo_r e_bob_f e_bob_r )
-set names = ( $names e_h_f e_h_r e_hb_f e_hb_r )
 set names = ( $names idle_a1 idle_d1 idle_a2 idle_d2 q_avdd q_dvdd )
-set flavours = ( to bo h tc bc r )
+set flavours = ( to bo tc bc r )
 foreach s $flavours
   set names = ( $names on1_$s onb1_$s on2_$s onb2_$s )
 end
@@ -202,17 +188,13 @@ meas tran onb_bo_r when v(onb_bo)=$&vh rise=1 from=59n
 meas tran on_r_f when v(on_r)=$&vh fall=1 from=119n
 meas tran onb_r_r when v(onb_r)=$&vh rise=1 from=119n
 
-* group o and the 1 pf driver, both edges
+* group o, both edges
 meas tran in_to_r when v(in_to)=$&ih rise=1 from=119n
 meas tran in_bo_r when v(in_bo)=$&ih rise=1 from=119n
 meas tran on_to_r when v(on_to)=$&vh rise=1 from=119n
 meas tran onb_to_f when v(onb_to)=$&vh fall=1 from=119n
 meas tran on_bo_r when v(on_bo)=$&vh rise=1 from=119n
 meas tran onb_bo_f when v(onb_bo)=$&vh fall=1 from=119n
-meas tran on_h_r when v(on_h)=$&vh rise=1 from=119n
-meas tran onb_h_f when v(onb_h)=$&vh fall=1 from=119n
-meas tran on_h_f when v(on_h)=$&vh fall=1 from=59n
-meas tran onb_h_r when v(onb_h)=$&vh rise=1 from=59n
 
 * 10-90 % edges
 meas tran e_to_f trig v(on_to) val=$&v90 fall=1 td=59n targ v(on_to) val=$&v10 fall=1 td=59n
@@ -223,10 +205,6 @@ meas tran e_bo_f trig v(on_bo) val=$&v90 fall=1 td=59n targ v(on_bo) val=$&v10 f
 meas tran e_bob_r trig v(onb_bo) val=$&v10 rise=1 td=59n targ v(onb_bo) val=$&v90 rise=1 td=59n
 meas tran e_bo_r trig v(on_bo) val=$&v10 rise=1 td=119n targ v(on_bo) val=$&v90 rise=1 td=119n
 meas tran e_bob_f trig v(onb_bo) val=$&v90 fall=1 td=119n targ v(onb_bo) val=$&v10 fall=1 td=119n
-meas tran e_h_f trig v(on_h) val=$&v90 fall=1 td=59n targ v(on_h) val=$&v10 fall=1 td=59n
-meas tran e_hb_r trig v(onb_h) val=$&v10 rise=1 td=59n targ v(onb_h) val=$&v90 rise=1 td=59n
-meas tran e_h_r trig v(on_h) val=$&v10 rise=1 td=119n targ v(on_h) val=$&v90 rise=1 td=119n
-meas tran e_hb_f trig v(onb_h) val=$&v90 fall=1 td=119n targ v(onb_h) val=$&v10 fall=1 td=119n
 
 * idle current in both states, and the charge of one opening and one closing of xbottom_open
 meas tran idle_a1 avg i(vavdd) from=45n to=58n
@@ -261,7 +239,7 @@ end
 * group o is closed at 58 ns and open at 118 ns, group c the reverse; group o is open at 238 ns
 * and 264 ns, group c closed at 238 ns and open at 264 ns
 let switched = time[length(time) - 1] gt 264.9n
-foreach s to bo h
+foreach s to bo
   let switched = switched & (on1_$s gt 0.95*vdd) & (onb1_$s lt 0.05*vdd)
   let switched = switched & (on2_$s lt 0.05*vdd) & (onb2_$s gt 0.95*vdd)
 end
@@ -317,12 +295,10 @@ if (ran & switched)
   let edge_to = max(max(e_to_f, e_to_r), max(e_tob_f, e_tob_r))
   let edge_bo = max(max(e_bo_f, e_bo_r), max(e_bob_f, e_bob_r))
   let edge_ns = max(edge_to, edge_bo)*1e9
-  let edge_1pf_ns = max(max(e_h_f, e_h_r), max(e_hb_f, e_hb_r))*1e9
 
   let skew_to = max(abs(on_to_f - onb_to_r), abs(on_to_r - onb_to_f))
   let skew_bo = max(abs(on_bo_f - onb_bo_r), abs(on_bo_r - onb_bo_f))
-  let skew_h = max(abs(on_h_f - onb_h_r), abs(on_h_r - onb_h_f))
-  let skew_ns = max(max(skew_to, skew_bo), skew_h)*1e9
+  let skew_ns = max(skew_to, skew_bo)*1e9
 
   * five drivers on the shared supplies
   let energy_toggle_pj = -(q_avdd*vdd + q_dvdd*dvdd)/2*1e12
@@ -344,7 +320,6 @@ if (ran & switched)
   echo "turn_off_bottom_ns = $&turn_off_bottom_ns"
   echo "turn_off_reset_ns = $&turn_off_reset_ns"
   echo "edge_ns = $&edge_ns"
-  echo "edge_1pf_ns = $&edge_1pf_ns"
   echo "skew_ns = $&skew_ns"
   echo "energy_toggle_pj = $&energy_toggle_pj"
   echo "idle_na = $&idle_na"

@@ -13,13 +13,14 @@ rinn inn_src vinn 50
 
 .include benches/converter_gates.inc
 
-* with the converter benches' reltol of 1e-3 the kit cells still stop with a timestep too small near
-* 0.41 us, after the sampling edge, so this bench runs at 1e-4
+* Looser tolerances than reltol 1e-4 stop with a timestep too small a few ns after a clock edge,
+* where the kit cells switch. The 0.5 ns cap of the other converter benches is kept too, because
+* without it the lean drivers stopped the run inside the supply ramp.
 .options reltol=1e-4
 .save v(code) v(valid) v(avdd) v(dvdd) i(vavdd) i(vdvdd) i(vlogic)
 
 .control
-tran 5n 4.5u
+tran 5n 4.5u 0 0.5n
 
 * a measure that fails leaves its sentinel
 let code_03 = -1

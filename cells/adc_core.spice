@@ -9,35 +9,37 @@
 * top-plate switches (summing node, vcmi) take the plain driver; the bottom-plate switches (input,
 * dac, output) take late_off, which opens them about 1 ns after the top plates on the same logic
 * edge, so their channel charge goes onto a plate whose other side already floats
-xl_cmfb_a cmfb_a h_cmfb_a h_cmfb_a_b dvdd avdd vss level_up
-xl_cmfb_b cmfb_b h_cmfb_b h_cmfb_b_b dvdd avdd vss level_up
-xl_strobe_sub strobe_sub h_strobe_sub h_strobe_sub_b dvdd avdd vss level_up
-xl_strobe_flash strobe_flash h_strobe_flash h_strobe_flash_b dvdd avdd vss level_up
-xl_sub_input sub_input h_sub_input h_sub_input_b dvdd avdd vss level_up
+* drive is each control's gate load in units of two tgates nn=16 np=32 (about 90 ff on on, 200 ff
+* on on_b)
+xl_cmfb_a cmfb_a h_cmfb_a h_cmfb_a_b dvdd avdd vss level_up drive=0.125
+xl_cmfb_b cmfb_b h_cmfb_b h_cmfb_b_b dvdd avdd vss level_up drive=0.125
+xl_strobe_sub strobe_sub h_strobe_sub dvdd avdd vss level_up_strobe drive=0.75
+xl_strobe_flash strobe_flash h_strobe_flash dvdd avdd vss level_up_strobe drive=1
+xl_sub_input sub_input h_sub_input h_sub_input_b dvdd avdd vss level_up drive=0.125
 * outputs swapped, so the reset switch opens through the delay and closes at once; late_on holds
 * it closed until the feedback switches of slot 1 have closed
-xl_ota_reset ota_reset_n h_ota_reset_b h_ota_reset dvdd avdd vss level_up late_on=1
-xl_c1_top_sum c1_top_sum h_c1_top_sum h_c1_top_sum_b dvdd avdd vss level_up
-xl_c2_top_sum c2_top_sum h_c2_top_sum h_c2_top_sum_b dvdd avdd vss level_up
-xl_c34_top_sum c34_top_sum h_c34_top_sum h_c34_top_sum_b dvdd avdd vss level_up
-xl_c78_top_sum c78_top_sum h_c78_top_sum h_c78_top_sum_b dvdd avdd vss level_up
-xl_c12_top_cmi c12_top_cmi h_c12_top_cmi h_c12_top_cmi_b dvdd avdd vss level_up
-xl_c34_top_cmi c34_top_cmi h_c34_top_cmi h_c34_top_cmi_b dvdd avdd vss level_up
-xl_c78_top_cmi c78_top_cmi h_c78_top_cmi h_c78_top_cmi_b dvdd avdd vss level_up
-xl_track1 track h_track1 h_track1_b dvdd avdd vss level_up late_off=1
-xl_track234 track h_track234 h_track234_b dvdd avdd vss level_up late_off=1
-xl_c2_out c2_out h_c2_out h_c2_out_b dvdd avdd vss level_up late_off=1
-xl_c3_out c3_out h_c3_out h_c3_out_b dvdd avdd vss level_up late_off=1
-xl_c4_out c4_out h_c4_out h_c4_out_b dvdd avdd vss level_up late_off=1
-xl_c7_out c7_out h_c7_out h_c7_out_b dvdd avdd vss level_up late_off=1
-xl_c8_out c8_out h_c8_out h_c8_out_b dvdd avdd vss level_up late_off=1
-xl_dacp dacp h_dacp h_dacp_b dvdd avdd vss level_up late_off=1
-xl_dacz dacz h_dacz h_dacz_b dvdd avdd vss level_up late_off=1
-xl_dacm dacm h_dacm h_dacm_b dvdd avdd vss level_up late_off=1
-xl_c1_dac c1_dac h_c1_dac h_c1_dac_b dvdd avdd vss level_up late_off=1
-xl_c2_dac c2_dac h_c2_dac h_c2_dac_b dvdd avdd vss level_up late_off=1
-xl_c3_dac c3_dac h_c3_dac h_c3_dac_b dvdd avdd vss level_up late_off=1
-xl_c7_dac c7_dac h_c7_dac h_c7_dac_b dvdd avdd vss level_up late_off=1
+xl_ota_reset ota_reset_n h_ota_reset_b h_ota_reset dvdd avdd vss level_up late_on=1 drive=0.25
+xl_c1_top_sum c1_top_sum h_c1_top_sum h_c1_top_sum_b dvdd avdd vss level_up drive=0.5
+xl_c2_top_sum c2_top_sum h_c2_top_sum h_c2_top_sum_b dvdd avdd vss level_up drive=0.25
+xl_c34_top_sum c34_top_sum h_c34_top_sum h_c34_top_sum_b dvdd avdd vss level_up drive=0.25
+xl_c78_top_sum c78_top_sum h_c78_top_sum h_c78_top_sum_b dvdd avdd vss level_up drive=0.25
+xl_c12_top_cmi c12_top_cmi h_c12_top_cmi h_c12_top_cmi_b dvdd avdd vss level_up drive=0.75
+xl_c34_top_cmi c34_top_cmi h_c34_top_cmi h_c34_top_cmi_b dvdd avdd vss level_up drive=0.25
+xl_c78_top_cmi c78_top_cmi h_c78_top_cmi h_c78_top_cmi_b dvdd avdd vss level_up drive=0.25
+xl_track1 track h_track1 h_track1_b dvdd avdd vss level_up late_off=1 drive=1
+xl_track234 track h_track234 h_track234_b dvdd avdd vss level_up late_off=1 drive=1
+xl_c2_out c2_out h_c2_out h_c2_out_b dvdd avdd vss level_up late_off=1 drive=0.25
+xl_c3_out c3_out h_c3_out h_c3_out_b dvdd avdd vss level_up late_off=1 drive=0.125
+xl_c4_out c4_out h_c4_out h_c4_out_b dvdd avdd vss level_up late_off=1 drive=0.25
+xl_c7_out c7_out h_c7_out h_c7_out_b dvdd avdd vss level_up late_off=1 drive=0.125
+xl_c8_out c8_out h_c8_out h_c8_out_b dvdd avdd vss level_up late_off=1 drive=0.125
+xl_dacp dacp h_dacp h_dacp_b dvdd avdd vss level_up late_off=1 drive=1
+xl_dacz dacz h_dacz h_dacz_b dvdd avdd vss level_up late_off=1 drive=1
+xl_dacm dacm h_dacm h_dacm_b dvdd avdd vss level_up late_off=1 drive=1
+xl_c1_dac c1_dac h_c1_dac h_c1_dac_b dvdd avdd vss level_up late_off=1 drive=1
+xl_c2_dac c2_dac h_c2_dac h_c2_dac_b dvdd avdd vss level_up late_off=1 drive=0.5
+xl_c3_dac c3_dac h_c3_dac h_c3_dac_b dvdd avdd vss level_up late_off=1 drive=0.25
+xl_c7_dac c7_dac h_c7_dac h_c7_dac_b dvdd avdd vss level_up late_off=1 drive=0.25
 
 * capacitor array and amplifier
 xarray sump sumn outp outn vinp vinn vrefp vrefn vcm vcmi
@@ -71,7 +73,7 @@ xd_flash_high c_flash_high flash_high dvdd vss level_down
 xd_flash_mid c_flash_mid flash_mid dvdd vss level_down
 xd_flash_low c_flash_low flash_low dvdd vss level_down
 
-* reference decoupling, 5.4 pF each
+* reference decoupling, 2.7 pf a line
 xdrp1 vrefp vss cap_cmim w=30u l=30u
 xdrp2 vrefp vss cap_cmim w=30u l=30u
 xdrn1 vrefn vss cap_cmim w=30u l=30u

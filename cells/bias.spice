@@ -8,7 +8,7 @@ xmi2 vbp ibias vss vss sg13_hv_nmos w=3.84u l=2u ng=1 ad=1.3056p as=1.3056p pd=8
 xmp1 vbp vbp avdd avdd sg13_hv_pmos w=5u l=1u ng=1 ad=1.7p as=1.7p pd=10.68u ps=10.68u
 
 * nmos reference, wide-swing cascode, 6.25 uA/um
-xmp2 vbn vbp avdd avdd sg13_hv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; two fingers: 12.5 uA into the reference leg, so that its mismatch moves vbn less
+xmp2 vbn vbp avdd avdd sg13_hv_pmos w=10u l=1u ng=2 ad=1.9p as=3.4p pd=10.76u ps=21.36u ; two fingers: 20 uA into the reference leg, so that its mismatch moves vbn less
 xmnc1 vbn vcn nr vss sg13_hv_nmos w=3.2u l=0.5u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u
 xmn1 nr vbn vss vss sg13_hv_nmos w=3.2u l=0.5u ng=2 ad=0.608p as=1.088p pd=3.96u ps=7.76u ; two fingers of the sinks' density
 

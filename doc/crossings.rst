@@ -22,6 +22,10 @@ Runs
   2026-12-23, each by ``signoff sim`` at its crossing. The staircase at the slow, cold, 3.6 V
   crossing was also run from the same deck with a 0.25 ns cap and with the default charge
   tolerance of 0.01 fC in place of the harness' 0.1 fC.
+- **X5**: the driver bench alone at the four crossings with the lean drivers (each stage sized to
+  its load and skewed towards the opening edge, 50 fF of wire on each output), by ``signoff sim``
+  on ``sweeps/crossings.toml`` on the working tree of 2026-12-23 before the landing that follows
+  commit 60314cb. The other benches of X3 and X4 were not run again with these drivers.
 
 In X3 the staircase at the slow, cold, 3.6 V crossing and the startup bench with slow transistors
 and fast passives stopped with 'timestep too small' while the bias lines came up, and the stage gain
@@ -117,6 +121,30 @@ bottom plates is only 0.003 ns with slow transistors and fast passives.
        harness' 0.1 fC (0.33 us in X3)
      - works, stop listed
      - X4
+   * - level_up (lean)
+     - driver
+     - ss, -40 C, 3.6 V / 1.08 V
+     - break-before-make 2.92 ns, top plate first by 0.58 ns, reset gap 3.94 ns, 5.98 pJ a transition
+     - met
+     - X5
+   * - level_up (lean)
+     - driver
+     - ff, 85 C, 3.0 V / 1.32 V
+     - break-before-make 2.04 ns, top plate first by 0.22 ns, reset gap 1.52 ns, 3.92 pJ a transition
+     - met
+     - X5
+   * - level_up (lean)
+     - driver
+     - ff transistors, slow passives
+     - break-before-make 3.04 ns, top plate first by 0.59 ns, reset gap 3.16 ns, 5.58 pJ a transition
+     - met
+     - X5
+   * - level_up (lean)
+     - driver
+     - ss transistors, fast passives
+     - break-before-make 2.39 ns, top plate first by 0.10 ns, reset gap 2.11 ns, 4.26 pJ a transition
+     - met
+     - X5
 
 Before the OTA reset driver's late_on delay was lengthened, the reset gap read -0.13 ns at ff_cold
 and -0.34 ns at the fast, hot, 3.0 V crossing: the reset switch began to open before the slot 1

@@ -58,7 +58,9 @@ showed it.
        (0.69 mW for the 27 drivers at tt, against 1.55 mW for the old cell on the same bench) and
        the old cell with its sense, drive and output stages scaled to each load and a 74 fF delay
        capacitor (0.94 mW; the power bench then read 2.95 mW in all at tt, run PW1). With either, the
-       whole converter stops in simulation (next entry), so the old cell is kept
+       whole converter stops in simulation (next entry), so the old cell was kept then. The lean
+       cell of the entry on lean switch drivers below runs through under the 0.5 ns step cap, and the
+       power bench reads 2.529 mW at tt with it (run PW2)
    * - Slow cold corner (ss, -40 C, 3.0 V): the startup bench stops with 'timestep too small' at
        1.19 us, the settling bench finds no operating point, while the staircase runs through
      - the bias lines come up one after another, each charged by a few microamperes into its
@@ -242,3 +244,41 @@ showed it.
      - the settling figures are a few thousandths of an LSB, so the step sequence alone moves them;
        the bench had never stopped, and the cap was added to it only for uniformity
      - the settling bench runs without the cap, as in CI4
+   * - Lean switch drivers, first cut (the 1.2 V shifter and delay kept, a minimum sense inverter,
+       then one stage for on and one for on_b, each sized to its load): on the driver bench at tt
+       the edges took 1.23 ns, on_b followed on by 1.75 ns, break-before-make fell to 1.13 ns and the
+       bottom-plate gates left their rails 0.60 ns before the top-plate gates were off
+     - on_b is an inverter of on, so the PMOS of each switch turned off one loaded stage after its
+       NMOS; the smaller sense gate also took charge off the delay node and shortened the turn-on
+       delay
+     - every stage is skewed towards the edge that opens a switch (the sense stage trips high, the
+       on stage has a strong NMOS, the on_b stage a strong PMOS), so a switch opens fast and closes
+       late; the turn-on resistor is 200 um (390 um for the OTA reset) and the bottom-plate turn-off
+       resistor 80 um. The driver bench then reads 2.02 ns to 3.46 ns of break-before-make, the
+       top plates fully off 0.28 ns to 0.48 ns before a bottom-plate gate leaves its rail, and 3.6
+       pJ to 6.4 pJ a transition at the four corners, against about 14 pJ for the cell of 1 pF
+       (runs DR5)
+   * - Charge tolerance of 1 fC for CPU time, staircase at ss_cold with the lean drivers: 'timestep
+       too small' at 6.9 us (run R2); it ran 42 CPU-s a simulated us until then, against 67 with 0.1 fC
+     - not isolated
+     - not used; the harness keeps 0.1 fC
+   * - Step cap of 1 ns instead of 0.5 ns on the converter harness, for CPU time (2.45 us slice of the
+       staircase at tt with the lean drivers): 'timestep too small' at 1.90 us (run R4)
+     - the mechanism of the 0.5 ns cap's entry: a step long enough to span a strobe driver's trip
+       and the latch decision
+     - not used; the cap stays at 0.5 ns
+   * - Power bench with the lean drivers and no step cap: 'timestep too small' at 34.9 ns, inside the
+       supply ramp (avdd near 1.15 V, dvdd near 0.42 V), 'trouble with node vinp' (run PW2)
+     - not isolated; with a 0.5 ns or a 0.1 ns cap the same ramp runs through
+     - the power bench caps its step at 0.5 ns like the other whole-converter benches
+   * - Power bench at settings looser than reltol 1e-4, for CPU time (old drivers, run H1): reltol
+       1e-3 stopped at 34.5 ns, 1e-3 with the default charge tolerance at 604 ns, 5e-4 at 405 ns,
+       3e-4 at 407 ns, 2e-4 at 607 ns, 1e-4 with trtol 10 at 1.30 us and with trtol 20 at 556 ns;
+       clock edges in 0.2 ns pieces ran through with the same codes and 3.5399 mW against 3.5398 mW
+       but saved only 4 % (1689 against 1768 CPU-s)
+     - every stop falls 3.4 ns to 7.5 ns after a clock edge, where the step has doubled in the quiet
+       stretch and one long step crosses the drivers' and comparators' switching (NaN Newton iterate,
+       'node vinp is nan'). 87 % of the time points lie within 8.5 ns after an edge and 88 % of the
+       time is device evaluation, mostly of the roughly 2,000 devices of the logic on kit cells, so
+       looser tolerances save nothing where the time goes
+     - not used; the power bench stays at reltol 1e-4

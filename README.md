@@ -32,7 +32,7 @@ synthesisable SystemVerilog for sg13g2_stdcell at 1.2 V.
 | bias | `cells/bias.spice` | cascode mirrors from the 10 uA bench current; vcmi replica at 20 uA with its tail 1.5 times wide for its current, so that mismatch cannot lift it out of triode; one decoupling cell a line, so that the lines are up within about 0.6 us of the supply |
 | tgate | `cells/tgate.spice` | transmission gate of 4 um fingers, NMOS and PMOS finger counts as parameters |
 | comparator | `cells/comparator.spice` | dynamic latch with input and reference pairs and an SR latch; threshold set by the width ratio |
-| level_up, level_down | `cells/level_up.spice`, `cells/level_down.spice` | 1.2 V to 3.3 V shifter and switch driver that turns on through an RC delay and off without it; a late_off flavour opens bottom-plate switches about 1 ns after the top plates, and a late_on flavour holds the OTA reset until the feedback switches have closed; 3.3 V to 1.2 V inverter |
+| level_up, level_up_strobe, level_down | `cells/level_up.spice`, `cells/level_up_strobe.spice`, `cells/level_down.spice` | 1.2 V to 3.3 V shifter and switch driver that turns on through an RC delay and off without it, with its two output stages sized to the load by a drive parameter and skewed so that a switch opens fast and closes late (10 devices); a late_off flavour opens bottom-plate switches about 1 ns after the top plates, and a late_on flavour holds the OTA reset until the feedback switches have closed; a strobe variant with one output (8 devices); 3.3 V to 1.2 V inverter |
 | adc_core | `cells/adc_core.spice` | the analog core one level up: array, OTA, bias, five comparators, sub-ADC multiplexer, 27 drivers, five down-shifters, reference decoupling |
 | adc_sequencer | `rtl/adc_sequencer.sv` | slot counter, switch phases from registers (the CMFB phases alternate once a slot), comparator strobes, error correction, output register |
 
@@ -138,7 +138,7 @@ window.
 
 Whole-converter benches use gear integration with reltol 1e-3, a charge tolerance of 0.1 fC, abstol
 10 pA, vntol 10 uV and a 0.5 ns step cap (`benches/converter.inc`); the gate-level power bench runs
-at reltol 1e-4 with its clock and reset edges in 0.1 ns pieces and no cap (`benches/converter_gates.inc`).
+at reltol 1e-4 with its clock and reset edges in 0.1 ns pieces and the same 0.5 ns cap (`benches/converter_gates.inc`, `benches/power.sp`).
 The table gives each bench's time a run in CI6, from its start to the end of its log, with up to
 eight runs sharing the eight cores; each run is one thread, so this is close to its CPU time.
 
