@@ -140,3 +140,49 @@ A second reading of the plan found six more faults, each with a failing case.
      - each booster loop is broken at its output, differential and common mode, in every slot
        network, and its margin is printed as booster_phase_margin_deg
      - ota_loop, booster_phase_margin row
+
+Third round
+-----------
+
+A reading of the second landing and its clean-clone CI found five more items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The switch drivers spend most of their energy on themselves: about 14 pJ a transition with
+       stages sized for 1 pF against about 0.2 pF of real load, and the power row reads 3.540 mW
+     - serious
+     - level_up keeps its shifter and RC delay, then a minimum sense inverter and two output stages
+       sized to each control's load by a drive parameter and skewed towards the opening edge; the
+       strobes take a one-output variant (level_up_strobe). The driver bench carries the real
+       heaviest loads (two tgates and 50 fF of wire on each output) in place of 150 fF and a 1 pF
+       case
+     - driver bench at the four corners (3.6 pJ to 6.4 pJ a transition, runs DR5) and the four
+       crossings (X5); power row, 2.529 mW at tt against 3.540 mW before (CI7, CI6)
+   * - The opening order rests on an RC racing a transistor delay
+     - serious
+     - not built: the handshake between a bottom-plate driver and its top-plate partners. The lean
+       drivers read the top plates fully off 0.28 ns to 0.48 ns before a bottom-plate gate leaves its
+       rail at the corners and 0.10 ns to 0.59 ns at the crossings
+     - driver bench (DR5, X5); listed under ``ordering_skew`` in ``signoff/pending``
+   * - The falling sub-ADC strobe kicks the residue where no bench reads it
+     - risk
+     - not built: a reading of the residue at the end of a slot after the strobe has fallen
+     - listed under ``strobe_kick`` in ``signoff/pending``
+   * - Whole-converter runs stop when one long step crosses a strobe driver's trip
+     - serious
+     - a 0.5 ns step cap on every whole-converter and stage gain bench, the power bench included,
+       and SR latches cleared by .ic; a 1 ns cap and a 1 fC charge tolerance both stop the staircase
+       (``doc/failures.rst``)
+     - every converter bench at each of its corners in CI7; the staircase at ss_cold at reltol 1e-4
+       with the default tolerances gives the same 16 codes as the harness' settings (runs R3, R1)
+   * - CI's time nears the 120-minute landing limit
+     - risk
+     - the lean drivers; the power bench at looser settings was tried and stops (run H1)
+     - CI7: 3,579 s of wall time and about 257 CPU-minutes, against 4,365 s and about 298 in CI6,
+       still over the 200 CPU-minutes that CI is held to (listed under ``ci_cpu_budget``)

@@ -77,48 +77,59 @@ The test command is `make test`.
 The converter benches simulate the drawn array, extracted by signoff (capacitance only); every other
 block is its schematic. The runs are named in the last column:
 
-- **CI6**: the whole of CI on a clean clone of commit 5c542ec, 2026-12-23 (`HOME=$(mktemp -d)
-  CI=true bash .ci/run`, eight cores): four corners, 30 mismatch samples for offset and stage_gain,
-  the extracted array in every converter bench;
-- **CI5**: the same on commit 5468812, the same day; it differs from CI6 only in the settling bench,
-  whose step cap made it refuse its ss_hot run (`doc/failures.rst`), so CI stopped before the
-  array configuration;
+- **CI7**: the whole of CI on a clean clone of commit 41c2d9d, 2026-12-23 (`HOME=$(mktemp -d)
+  CI=true bash .ci/run`, eight cores, nothing else running): four corners, 30 mismatch samples for
+  offset and stage_gain, the extracted array in every converter bench, the lean switch drivers;
+- **CI6**: the same on commit 5c542ec, the same day, with the switch drivers sized for 1 pF;
+- **DR5**: the driver bench at the four corners by `signoff sim` on the working tree before commit
+  41c2d9d (the figures CI7 then reproduced);
+- **R1**, **R3**: the staircase at ss_cold with the lean drivers, run directly in ngspice from the
+  harness' netlist on the same tree: R1 with the harness' settings (gear, reltol 1e-3, 0.1 fC, 10 pA,
+  10 uV, 0.5 ns cap), R3 with reltol 1e-4 and the simulator's default tolerances under the same cap;
+- **R2**, **R4**: the same ss_cold staircase with a charge tolerance of 1 fC, and the tt slice of L1
+  with a 1 ns step cap, both tried for CPU time;
+- **L1**: a 2.45 us slice of the staircase at tt, the same way, with the drivers sized for 1 pF, with
+  the lean drivers, and with ideal delay elements in place of every driver;
+- **H1**: power bench trials at looser tolerances on commit 60314cb (drivers sized for 1 pF), by
+  `signoff sim` and directly in ngspice;
 - **D1**: single benches by `signoff sim` on the working tree before commit 5468812, 2026-12-23
-  (array_gain at the four corners, the array_gain deck with its common modes saved, the power
-  bench trials);
-- **X3**, **X4**: `make crossings` and the rerun of its three failed items (`doc/crossings.rst`);
-- **K1**: `make ordering-skew` on commit 5468812, 2026-12-23;
-- **PW1**: the power bench at tt with the scaled switch drivers that were not kept (`doc/failures.rst`),
-  2026-12-23;
-- **O2**: `make offset-300` (300 fixed-seed samples at tt) on commit 5c542ec, 2026-12-23.
+  (array_gain at the four corners, the array_gain deck with its common modes saved);
+- **PW2**: the power bench at tt with the lean drivers and the 0.5 ns cap, run directly in ngspice;
+- **X3**, **X4**, **X5**: `make crossings`, the rerun of its three failed items, and the driver bench
+  alone at the four crossings with the lean drivers (`doc/crossings.rst`);
+- **K1**: `make ordering-skew` on commit 5468812, 2026-12-23, with the drivers sized for 1 pF;
+- **O2**: `make offset-300` (300 fixed-seed samples at tt) on commit 5c542ec, 2026-12-23, with the
+  drivers sized for 1 pF.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| staircase | at most 2 LSB, every corner | 0 LSB at the four corners (all 16 codes ideal) | met | CI6 |
-| offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | mean -0.107 LSB, sigma 0.724 LSB, 3 sigma -2.28 to +2.06 LSB | met | CI6 |
-| offset, 300 samples (once, outside CI) | | all 300 samples: mean -0.031 LSB, sigma 0.772 LSB, 3 sigma -2.35 to +2.28 LSB, extremes -2.14 and +2.21 LSB | within the limit | O2 |
-| gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | mean -0.018 %, sigma 0.023 %, 3 sigma -0.086 % to +0.050 % | met | CI6 |
-| array_gain (array configuration) | within 0.1 %, every corner, no mismatch | -0.0208 % (tt), -0.0441 % (ss_cold), -0.0505 % (ss_hot), +0.0373 % (ff_cold); DRC clean, LVS match, layout fault caught | met | CI6 |
-| array_gain_budget (stretch) | within 0.02 % | missed at every corner, largest -0.0505 % (ss_hot) | stretch | CI6 |
-| ota_gain | at least 80 dB, every corner | 103.5 dB (ss_hot) to 106.8 dB (ff_cold) | met | CI6 |
-| phase_margin | at least 60 degrees, worst slot network | 86.2 (ff_cold) to 87.1 degrees | met | CI6 |
-| cm_phase_margin | at least 45 degrees, worst slot network | 78.3 (ff_cold) to 79.6 degrees | met | CI6 |
-| booster_phase_margin | at least 45 degrees, every booster loop | 60.6 (ff_cold) to 64.6 degrees | met | CI6 |
-| settling | at most 0.25 LSB, every corner | 0.0046 (tt), 0.0040 (ss_cold), 0.036 (ss_hot), 0.0004 LSB (ff_cold) | met | CI6 |
-| startup | at most 1 LSB, every corner | 0 LSB (step 257) at the four corners | met | CI6 |
-| sine | at least 56 dB, tt | 61.34 dB (31 points, -1 dBFS) | met | CI6 |
-| power | at most 3.5 mW, tt | 3.540 mW with the drivers of 1 pF; 2.95 mW with the smaller drivers that were not kept | open | CI6, PW1 |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | CI6 |
-| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 1.79 ns (ff_cold) to 2.64 ns (ss_hot); 1.81 to 2.64 ns at the four crossings | met | CI6, X3 |
+| staircase | at most 2 LSB, every corner | 0 LSB at the four corners (all 16 codes ideal); the same 16 codes at ss_cold with reltol 1e-4 and default tolerances | met | CI7, R3 |
+| offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | mean +0.052 LSB, sigma 0.752 LSB, 3 sigma -2.20 to +2.31 LSB | met | CI7 |
+| offset, 300 samples (once, outside CI) | | drivers sized for 1 pF: all 300 samples, mean -0.031 LSB, sigma 0.772 LSB, 3 sigma -2.35 to +2.28 LSB, extremes -2.14 and +2.21 LSB; not run again with the lean drivers | within the limit | O2 |
+| gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | mean -0.018 %, sigma 0.023 %, 3 sigma -0.086 % to +0.050 % | met | CI7 |
+| array_gain (array configuration) | within 0.1 %, every corner, no mismatch | -0.0208 % (tt), -0.0441 % (ss_cold), -0.0505 % (ss_hot), +0.0373 % (ff_cold); DRC clean, LVS match, layout fault caught | met | CI7 |
+| array_gain_budget (stretch) | within 0.02 % | missed at every corner, largest -0.0505 % (ss_hot) | stretch | CI7 |
+| ota_gain | at least 80 dB, every corner | 103.5 dB (ss_hot) to 106.8 dB (ff_cold) | met | CI7 |
+| phase_margin | at least 60 degrees, worst slot network | 86.2 (ff_cold) to 87.1 degrees | met | CI7 |
+| cm_phase_margin | at least 45 degrees, worst slot network | 78.3 (ff_cold) to 79.6 degrees | met | CI7 |
+| booster_phase_margin | at least 45 degrees, every booster loop | 60.6 (ff_cold) to 64.6 degrees | met | CI7 |
+| settling | at most 0.25 LSB, every corner | 0.0046 (tt), 0.0044 (ss_cold), 0.045 (ss_hot), 0.0003 LSB (ff_cold) | met | CI7 |
+| startup | at most 1 LSB, every corner | 0 LSB (step 257) at the four corners | met | CI7 |
+| sine | at least 56 dB, tt | 60.35 dB (31 points, -1 dBFS) | met | CI7 |
+| power | at most 3.5 mW, tt | 2.529 mW (avdd 2.503 mW, dvdd 0.027 mW), against 3.540 mW with the drivers sized for 1 pF | met | CI7, CI6 |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | CI7 |
+| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 2.02 ns (ff_cold) to 3.46 ns (ss_hot); 2.04 ns to 3.04 ns at the four crossings | met | CI7, X5 |
 | agreement, sndr, dnl_stretch | | the model is not written | open | |
 | flow_setup, flow_hold, flow_violations | | the flow is not set up | open | |
 
-With 0.5 ns of adverse skew the driver bench reads the top-plate switches fully off 0.17 ns (tt) to
-0.31 ns (ss_cold) before the first bottom-plate gate leaves its rail, and the closing gap before the
-OTA reset opens 0.87 ns (ff_cold) to 2.09 ns (ss_hot) (CI6). The staircase with
-every opening control late (`make ordering-skew`) gives all 16 codes ideal at tt, but the skews that
-it prints leave a top plate opening only 0.39 ns after a bottom plate, short of the 0.5 ns that the
-check asks (K1, `signoff/pending`).
+With 0.5 ns of adverse skew the driver bench reads the top-plate switches fully off 0.28 ns (ff_cold)
+to 0.48 ns (ss_cold) before the first bottom-plate gate leaves its rail, and the closing gap before
+the OTA reset opens 1.95 ns (ff_cold) to 3.63 ns (ss_hot) (CI7). A transition of the bottom-plate
+driver with its load costs 3.6 pJ (ss_hot) to 6.4 pJ (ff_cold), 4.8 pJ at tt, against about 14 pJ
+for the drivers sized for 1 pF. The staircase with every opening control late (`make
+ordering-skew`) gave all 16 codes ideal at tt on the earlier drivers (K1), but the skews that it
+prints left a top plate opening only 0.39 ns after a bottom plate, short of the 0.5 ns that the
+check asks, and it was not run again (`signoff/pending`).
 
 Every whole-converter and stage gain bench caps its step at 0.5 ns. Without the cap the step
 control let one step of about 2 ns span a strobe driver's trip and both latch decisions, Newton
@@ -139,32 +150,39 @@ window.
 Whole-converter benches use gear integration with reltol 1e-3, a charge tolerance of 0.1 fC, abstol
 10 pA, vntol 10 uV and a 0.5 ns step cap (`benches/converter.inc`); the gate-level power bench runs
 at reltol 1e-4 with its clock and reset edges in 0.1 ns pieces and the same 0.5 ns cap (`benches/converter_gates.inc`, `benches/power.sp`).
-The table gives each bench's time a run in CI6, from its start to the end of its log, with up to
+The table gives each bench's time a run in CI7, from its start to the end of its log, with up to
 eight runs sharing the eight cores; each run is one thread, so this is close to its CPU time.
 
-| Bench | Simulated | Time a run (CI6) | Runs in CI |
+| Bench | Simulated | Time a run (CI7) | Runs in CI |
 |---|---|---|---|
-| staircase | 18.45 us | 1441 s (tt), 1467 s (ss_cold), 1374 s (ss_hot), 1534 s (ff_cold) | 4 corners |
-| startup | 4.45 us | 339 s (tt), 317 s (ss_cold), 304 s (ss_hot), 368 s (ff_cold) | 4 corners |
-| sine | 33.45 us | 2837 s (tt); 2279 s in CI5 | tt |
-| offset | 1.05 us | 72 to 118 s a sample, 2516 s for 30 | 30 samples at tt |
-| power | 4.5 us | 1807 s (tt); 1567 s in CI5 | tt |
-| stage_gain | two conversions and a probe | 67 to 92 s a sample, 2255 s for 30 | 30 samples at tt |
-| settling | 0.95 us | 62 s (tt), 51 s (ss_cold), 42 s (ss_hot), 50 s (ff_cold) | 4 corners |
-| ota_loop | AC, seven networks | 57 s (tt), 81 s (ss_cold), 60 s (ss_hot), 86 s (ff_cold) | 4 corners, and 4 more for its fault (67 to 93 s) |
-| driver | 265 ns | 44 s (tt), 44 s (ss_cold), 38 s (ss_hot), 41 s (ff_cold) | 4 corners |
-| array_gain (array configuration) | two conversions | 80 s (tt), 118 s (ss_cold), 78 s (ss_hot), 87 s (ff_cold) | 4 corners |
-| DRC, LVS, extraction of the array | | 20 s, 5 s, 5 s | once, and LVS again for the layout fault |
-| logic | zero-delay Icarus | 28 s | once, and once for its fault |
+| staircase | 18.45 us | 1173 s (tt), 1163 s (ss_cold), 1087 s (ss_hot), 1234 s (ff_cold); 1441 s to 1534 s in CI6 | 4 corners |
+| startup | 4.45 us | 259 s (tt), 247 s (ss_cold), 202 s (ss_hot), 248 s (ff_cold) | 4 corners |
+| sine | 33.45 us | 2135 s (tt); 2837 s in CI6 | tt |
+| offset | 1.05 us | 61 to 89 s a sample, 2228 s for 30 | 30 samples at tt |
+| power | 4.5 us | 1753 s (tt) | tt |
+| stage_gain | two conversions and a probe | 61 to 104 s a sample, 2318 s for 30 | 30 samples at tt |
+| settling | 0.95 us | 37 s (tt), 36 s (ss_cold), 35 s (ss_hot), 37 s (ff_cold) | 4 corners |
+| ota_loop | AC, seven networks | 50 s (tt), 76 s (ss_cold), 56 s (ss_hot), 79 s (ff_cold) | 4 corners, and 4 more for its fault |
+| driver | 265 ns | 32 s (tt), 30 s (ss_cold), 29 s (ss_hot), 28 s (ff_cold) | 4 corners |
+| array_gain (array configuration) | two conversions | 90 s (tt), 123 s (ss_cold), 92 s (ss_hot), 96 s (ff_cold) | 4 corners |
+| DRC, LVS, extraction of the array | | 19 s, 6 s, 6 s | once, and LVS again for the layout fault |
+| logic | zero-delay Icarus | under 30 s | once, and once for its fault |
 
-CI6 took 4,365 s of wall time (15:04 to 16:17 on 2026-12-23) and printed 297.3 CPU-minutes of user
-time and 0.6 of system time, about 298 CPU-minutes, over the 200 that CI is held to
+CI7 took 3,579 s of wall time (21:19 to 22:19 on 2026-12-23) and printed 256.6 CPU-minutes of user
+time and 0.6 of system time, about 257 CPU-minutes, still over the 200 that CI is held to
 (`signoff/pending`). cyclic_adc ended SIGNOFF OPEN (every failing row listed, both faults caught)
-and mdac_array SIGNOFF PASS. For its last 50 minutes a 300-sample offset run shared the machine with
-six runs, so the sine and power times above are longer than in CI5, where nothing else ran; CI5's
-runs of the same benches add up to 264 CPU-minutes before its stop. The largest items of CI6 are the
-four staircases (97 minutes), the sine (47), the 30 offset samples (42), the 30 stage_gain samples
-(38), the power bench (30) and the four startup runs (22).
+and mdac_array SIGNOFF PASS. Against CI6 (about 298 CPU-minutes, 4,365 s) the lean drivers took
+12 % to 27 % off the converter benches: the staircases 78 minutes in place of 97, the sine 36 in
+place of 47, the offset samples 37 in place of 42 and the startup runs 16 in place of 22. The 30 stage_gain
+samples (39 minutes) have no drivers in them, and the gate-level power bench (29 minutes) spends its
+time in the roughly 2,000 devices of the logic on kit cells, at reltol 1e-4 because every looser
+setting tried stops (`doc/failures.rst`). Run alone, a 2.45 us slice of the staircase at tt costs
+113 CPU-s with the lean drivers against 164 with the drivers sized for 1 pF, and 76 with ideal
+delay elements in place of every driver (L1); in CI7 the whole staircase at tt ran at 64 CPU-s a
+simulated us. The staircase at ss_cold with reltol 1e-4 and the default
+tolerances gives the same 16 codes as the harness' settings, at 2.9 times the CPU (3,598 s against
+1,233 s, R3 and R1).
+
 ## Open items
 
 `signoff/pending` lists every row and part of the specification that is not met or not built, with its
