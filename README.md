@@ -81,6 +81,9 @@ block is its schematic. The runs are named in the last column:
   CI=true bash .ci/run`, eight cores, nothing else running): four corners, 30 mismatch samples for
   offset and stage_gain, the extracted array in every converter bench, the lean switch drivers;
 - **CI6**: the same on commit 5c542ec, the same day, with the switch drivers sized for 1 pF;
+- **CI5**: the same on commit 5468812, the same day; it differs from CI6 only in the settling bench,
+  whose step cap made it refuse its ss_hot run (`doc/failures.rst`), so CI stopped before the
+  array configuration;
 - **DR5**: the driver bench at the four corners by `signoff sim` on the working tree before commit
   41c2d9d (the figures CI7 then reproduced);
 - **R1**, **R3**: the staircase at ss_cold with the lean drivers, run directly in ngspice from the
@@ -94,6 +97,8 @@ block is its schematic. The runs are named in the last column:
   `signoff sim` and directly in ngspice;
 - **D1**: single benches by `signoff sim` on the working tree before commit 5468812, 2026-12-23
   (array_gain at the four corners, the array_gain deck with its common modes saved);
+- **PW1**: the power bench at tt with the scaled switch drivers of an earlier design that were not
+  kept (`doc/failures.rst`), 2026-12-23;
 - **PW2**: the power bench at tt with the lean drivers and the 0.5 ns cap, run directly in ngspice;
 - **X3**, **X4**, **X5**: `make crossings`, the rerun of its three failed items, and the driver bench
   alone at the four crossings with the lean drivers (`doc/crossings.rst`);
