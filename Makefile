@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= staircase
 CORNER ?= tt
 
-.PHONY: all cosim gates test test-measure test-logic signoff sim clean
+.PHONY: all cosim gates model test test-measure test-logic test-model signoff sim clean
 
-all: cosim gates layout
+all: cosim gates layout model
 
 # sequencer for d_cosim, built by ngspice's Verilator script
 cosim: build/cosim/adc_sequencer_cosim.so
@@ -36,7 +36,21 @@ build/gates/adc_sequencer_gates.spice: rtl/adc_sequencer.sv scripts/synth.tcl sc
 	tclsh scripts/gates_spice.tcl build/gates/adc_sequencer_gates.v $(STDCELL)/spice/sg13g2_stdcell.spice \
 	  adc_sequencer_gates > $@
 
-test: test-measure test-logic
+# real-number model of adc_core with the sequencer, and the runner of its long records
+# The model is behavioural, so blocking assignments in edge-triggered blocks are intended, and
+# its index arguments use only their low bits.
+MODEL_SOURCES := rtl/adc_sequencer.sv rtl/adc_model.sv rtl/adc_model_top.sv
+MODEL_LINT := -Wall -Wno-BLKSEQ -Wno-SYNCASYNCNET -Wno-UNUSEDSIGNAL --timing --no-sched-zero-delay --timescale 1ns/1ps
+
+model: build/model/adc_model
+
+build/model/adc_model: $(MODEL_SOURCES)
+	rm -rf build/model && mkdir -p build/model
+	verilator --binary -O3 $(MODEL_LINT) --top-module adc_model_top -j 2 -CFLAGS -O2 \
+	  --Mdir build/model/obj -o ../adc_model $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	  || { tail -n 30 build/model/verilator.log; exit 1; }
+
+test: test-measure test-logic test-model
 
 test-measure:
 	tclsh tests/endpoint_fit.test
@@ -46,12 +60,18 @@ test-measure:
 	tclsh tests/startup.test
 	tclsh tests/stage_gain.test
 	tclsh tests/settling.test
+	tclsh tests/model_sndr.test
+	tclsh tests/dnl.test
+
+test-model: model
+	tclsh tests/model.test
 
 test-logic:
 	mkdir -p build/logic
 	verilator --lint-only -Wall rtl/adc_sequencer.sv
 	verilator --lint-only -Wall --top-module adc_sequencer_cosim rtl/adc_sequencer_cosim.sv rtl/adc_sequencer.sv
-	iverilog -g2012 -o build/logic/adc_sequencer_tb.vvp rtl/adc_sequencer.sv tests/logic/adc_sequencer_tb.sv
+	verilator --lint-only $(MODEL_LINT) --top-module adc_model_top $(MODEL_SOURCES)
+	iverilog -g2012 -o build/logic/adc_sequencer_tb.vvp rtl/adc_sequencer.sv rtl/adc_model.sv tests/logic/adc_sequencer_tb.sv
 	vvp -n build/logic/adc_sequencer_tb.vvp | tee build/logic/adc_sequencer_tb.log
 	grep -q '^failures = 0$$' build/logic/adc_sequencer_tb.log
 	grep -q '^reset_unknowns = 0$$' build/logic/adc_sequencer_tb.log
