@@ -6,36 +6,17 @@ module adc_sequencer_tb;
   localparam real LSB = 2.0 / 1024.0;
   localparam real VREF = 1.0;
   localparam real SUB_THRESHOLD = 0.25;
-  localparam real FLASH_THRESHOLD = 0.5;
-  localparam int NO_FORCE = 99;
   localparam real TIME_LIMIT = 8.0e6;
   localparam int DETAIL_LINES = 20;
-
-  // node numbering of the MDAC model
-  localparam int NODES = 20;
-  localparam int VCMI = 0;
-  localparam int VCM = 1;
-  localparam int REFP = 2;
-  localparam int REFN = 3;
-  localparam int INPUT = 4;
-  localparam int SUM = 5;
-  localparam int OUT = 6;
-  localparam int BUS = 7;
-  localparam int TOP = 8;
-  localparam int BOTTOM = 14;
-
-  // Every node carries 1e-9 Cu to ground, so that a floating plate has a
-  // defined voltage. Its effect on a code is below 1e-5 LSB.
-  localparam real PARASITIC = 1.0e-9;
-  localparam real PIVOT_LIMIT = 1.0e-13;
+  localparam string IDEAL_PARAMETERS = "tests/cases/model_ideal.params";
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
-  logic       sub_high = 1'b0;
-  logic       sub_low = 1'b0;
-  logic       flash_high = 1'b0;
-  logic       flash_mid = 1'b0;
-  logic       flash_low = 1'b0;
+  logic       sub_high;
+  logic       sub_low;
+  logic       flash_high;
+  logic       flash_mid;
+  logic       flash_low;
   logic [9:0] data;
   logic       data_valid;
   logic       cmfb_a;
@@ -70,14 +51,24 @@ module adc_sequencer_tb;
                          track, c2_out, c3_out, c4_out, c8_out,
                          dac, c1_dac, c2_dac, c3_dac, c7_dac};
 
-  // track reaches the bottom plates through a delay cell
-  logic track_delayed;
-  assign #1 track_delayed = track;
+  real vinp = 0.0;
+  real vinn = 0.0;
+  real vrefp = 0.0;
+  real vrefn = 0.0;
+  real vcm = 0.0;
+  real ibias = 10.0e-6;
 
-  wire [19:0] controls = {ota_reset_n, c1_top_sum, c2_top_sum, c34_top_sum, c78_top_sum,
-                          c12_top_cmi, c34_top_cmi, c78_top_cmi, track_delayed,
-                          c2_out, c3_out, c4_out, c8_out,
-                          dac, c1_dac, c2_dac, c3_dac, c7_dac};
+  // c7 samples the output whenever its top plate is on vcmi, as in the converter benches
+  adc_model model (
+      .vinp, .vinn, .vrefp, .vrefn, .vcm, .ibias,
+      .cmfb_a, .cmfb_b, .strobe_sub, .strobe_flash, .sub_input, .ota_reset_n,
+      .c1_top_sum, .c2_top_sum, .c34_top_sum, .c78_top_sum,
+      .c12_top_cmi, .c34_top_cmi, .c78_top_cmi, .track,
+      .c2_out, .c3_out, .c4_out, .c7_out(c78_top_cmi), .c8_out,
+      .dacp(dac[2]), .dacz(dac[1]), .dacm(dac[0]),
+      .c1_dac, .c2_dac, .c3_dac, .c7_dac,
+      .sub_high, .sub_low, .flash_high, .flash_mid, .flash_low
+  );
 
   int  failures = 0;
   int  reset_unknowns = 0;
@@ -89,11 +80,7 @@ module adc_sequencer_tb;
 
   real vin = 0.0;
   real pending_offset = 0.0;
-  int  pending_force = NO_FORCE;
   bit  pending_bubble = 1'b0;
-  real active_offset = 0.0;
-  int  active_force = NO_FORCE;
-  bit  active_bubble = 1'b0;
 
   int  expected_low_q[$];
   int  expected_high_q[$];
@@ -112,228 +99,20 @@ module adc_sequencer_tb;
   // clock
   always #(PERIOD / 2) clk = ~clk;
 
-  // MDAC model
-  // Differential quantities only. Capacitors 0..5 are C1, C2, C3, C4, C7, C8
-  // in units of Cu, each with a top plate node and a bottom plate node. The
-  // OTA is ideal: shorted output while ota_reset_n is low, otherwise a virtual
-  // ground at the summing node.
-  real voltage [0:NODES-1];
-  int  parent [0:NODES-1];
-  int  fixed_count [0:NODES-1];
-  real fixed_value [0:NODES-1];
-  int  unknown_index [0:NODES-1];
-  real matrix [0:NODES*NODES-1];
-  real rhs [0:NODES-1];
-  real solution [0:NODES-1];
-
-  function automatic real capacitance(input int index);
-    case (index)
-      0: return 4.0;
-      1: return 2.0;
-      default: return 1.0;
-    endcase
-  endfunction
-
-  function automatic int root_of(input int node);
-    int n;
-    n = node;
-    while (parent[n] != n)
-      n = parent[n];
-    return n;
-  endfunction
-
-  task automatic connect(input logic closed, input int a, input int b);
-    int ra;
-    int rb;
-    if (closed === 1'b1) begin
-      ra = root_of(a);
-      rb = root_of(b);
-      if (ra != rb)
-        parent[ra] = rb;
-    end
-  endtask
-
-  function automatic int partner(input int node);
-    if (node >= BOTTOM)
-      return node - BOTTOM + TOP;
-    return node - TOP + BOTTOM;
-  endfunction
-
-  task automatic solve_mdac();
-    int  unknowns;
-    int  row;
-    int  column;
-    int  other;
-    int  other_root;
-    int  pivot_row;
-    bit  amplifier;
-    real c;
-    real factor;
-    real swap;
-
-    // outputs are unknown only before the first reset
-    if ($isunknown(controls)) begin
-      if (checking)
-        fail("unknown switch control");
-      return;
-    end
-
-    for (int n = 0; n < NODES; n++) begin
-      parent[n] = n;
-      fixed_count[n] = 0;
-      fixed_value[n] = 0.0;
-      unknown_index[n] = -1;
-    end
-
-    connect(c1_top_sum, TOP + 0, SUM);
-    connect(c2_top_sum, TOP + 1, SUM);
-    connect(c34_top_sum, TOP + 2, SUM);
-    connect(c34_top_sum, TOP + 3, SUM);
-    connect(c78_top_sum, TOP + 4, SUM);
-    connect(c78_top_sum, TOP + 5, SUM);
-    connect(c12_top_cmi, TOP + 0, VCMI);
-    connect(c12_top_cmi, TOP + 1, VCMI);
-    connect(c34_top_cmi, TOP + 2, VCMI);
-    connect(c34_top_cmi, TOP + 3, VCMI);
-    connect(c78_top_cmi, TOP + 4, VCMI);
-    connect(c78_top_cmi, TOP + 5, VCMI);
-    for (int i = 0; i < 4; i++)
-      connect(track_delayed, BOTTOM + i, INPUT);
-    connect(c2_out, BOTTOM + 1, OUT);
-    connect(c3_out, BOTTOM + 2, OUT);
-    connect(c4_out, BOTTOM + 3, OUT);
-    connect(c78_top_cmi, BOTTOM + 4, OUT);
-    connect(c8_out, BOTTOM + 5, OUT);
-    connect(dac[2], BUS, REFP);
-    connect(dac[1], BUS, VCM);
-    connect(dac[0], BUS, REFN);
-    connect(c1_dac, BOTTOM + 0, BUS);
-    connect(c2_dac, BOTTOM + 1, BUS);
-    connect(c3_dac, BOTTOM + 2, BUS);
-    connect(c7_dac, BOTTOM + 4, BUS);
-
-    // sources
-    for (int n = VCMI; n <= INPUT; n++) begin
-      row = root_of(n);
-      fixed_count[row]++;
-      case (n)
-        REFP: fixed_value[row] = VREF;
-        REFN: fixed_value[row] = -VREF;
-        INPUT: fixed_value[row] = vin;
-        default: fixed_value[row] = 0.0;
-      endcase
-    end
-    if (!ota_reset_n) begin
-      row = root_of(OUT);
-      fixed_count[row]++;
-      fixed_value[row] = 0.0;
-    end
-    amplifier = ota_reset_n;
-
-    for (int n = 0; n < NODES; n++)
-      if (fixed_count[n] > 1) begin
-        fail("two sources or the OTA output shorted together");
-        return;
-      end
-    if (amplifier && fixed_count[root_of(OUT)] > 0) begin
-      fail("OTA output tied to a source");
-      return;
-    end
-    if (amplifier && fixed_count[root_of(SUM)] > 0) begin
-      fail("summing node tied to a source while the OTA amplifies");
-      return;
-    end
-
-    unknowns = 0;
-    for (int n = 0; n < NODES; n++) begin
-      row = root_of(n);
-      if (fixed_count[row] == 0 && unknown_index[row] < 0) begin
-        unknown_index[row] = unknowns;
-        unknowns++;
-      end
-    end
-    for (int i = 0; i < unknowns * unknowns; i++)
-      matrix[i] = 0.0;
-    for (int i = 0; i < unknowns; i++)
-      rhs[i] = 0.0;
-
-    // charge of each floating group is kept, the OTA sets the summing node to zero
-    for (int n = 0; n < NODES; n++) begin
-      row = root_of(n);
-      if (fixed_count[row] > 0 || (amplifier && row == root_of(OUT)))
-        continue;
-      row = unknown_index[row];
-      matrix[row * unknowns + row] += PARASITIC;
-      rhs[row] += PARASITIC * voltage[n];
-      if (n >= TOP) begin
-        other = partner(n);
-        c = capacitance((n >= BOTTOM) ? n - BOTTOM : n - TOP);
-        other_root = root_of(other);
-        matrix[row * unknowns + row] += c;
-        rhs[row] += c * (voltage[n] - voltage[other]);
-        if (fixed_count[other_root] > 0)
-          rhs[row] += c * fixed_value[other_root];
-        else
-          matrix[row * unknowns + unknown_index[other_root]] -= c;
-      end
-    end
-    if (amplifier) begin
-      row = unknown_index[root_of(OUT)];
-      matrix[row * unknowns + unknown_index[root_of(SUM)]] = 1.0;
-    end
-
-    // gaussian elimination with partial pivoting
-    for (column = 0; column < unknowns; column++) begin
-      pivot_row = column;
-      for (int r = column + 1; r < unknowns; r++)
-        if ((matrix[r * unknowns + column] < 0 ? -matrix[r * unknowns + column] : matrix[r * unknowns + column]) >
-            (matrix[pivot_row * unknowns + column] < 0 ? -matrix[pivot_row * unknowns + column] : matrix[pivot_row * unknowns + column]))
-          pivot_row = r;
-      if ((matrix[pivot_row * unknowns + column] < 0 ? -matrix[pivot_row * unknowns + column] : matrix[pivot_row * unknowns + column]) < PIVOT_LIMIT) begin
-        fail("switch network has no defined state (open OTA loop or floating output)");
-        return;
-      end
-      if (pivot_row != column) begin
-        for (int k = 0; k < unknowns; k++) begin
-          swap = matrix[column * unknowns + k];
-          matrix[column * unknowns + k] = matrix[pivot_row * unknowns + k];
-          matrix[pivot_row * unknowns + k] = swap;
-        end
-        swap = rhs[column];
-        rhs[column] = rhs[pivot_row];
-        rhs[pivot_row] = swap;
-      end
-      for (int r = column + 1; r < unknowns; r++) begin
-        factor = matrix[r * unknowns + column] / matrix[column * unknowns + column];
-        for (int k = column; k < unknowns; k++)
-          matrix[r * unknowns + k] -= factor * matrix[column * unknowns + k];
-        rhs[r] -= factor * rhs[column];
-      end
-    end
-    for (int r = unknowns - 1; r >= 0; r--) begin
-      solution[r] = rhs[r];
-      for (int k = r + 1; k < unknowns; k++)
-        solution[r] -= matrix[r * unknowns + k] * solution[k];
-      solution[r] = solution[r] / matrix[r * unknowns + r];
-    end
-
-    for (int n = 0; n < NODES; n++) begin
-      row = root_of(n);
-      voltage[n] = (fixed_count[row] > 0) ? fixed_value[row] : solution[unknown_index[row]];
-    end
-  endtask
-
-  initial
-    for (int n = 0; n < NODES; n++)
-      voltage[n] = 0.0;
-
-  // a new input also moves the tracking plates
-  always @(controls or vin) begin
-    #0.01;
-    solve_mdac();
+  always @(vin or vcm) begin
+    vinp = vcm + vin / 2.0;
+    vinn = vcm - vin / 2.0;
   end
 
-  // sampling instant, the expected code is taken here
+  // sub-ADC thresholds of the next conversion, set once its predecessor's last decision is taken
+  // Crossed thresholds present every D = 0 decision as a bubble.
+  always @(posedge track)
+    if (rst_n === 1'b1) begin
+      model.cmp_sub_high = (pending_bubble ? -SUB_THRESHOLD : SUB_THRESHOLD) + pending_offset;
+      model.cmp_sub_low = (pending_bubble ? SUB_THRESHOLD : -SUB_THRESHOLD) + pending_offset;
+    end
+
+  // expected code, taken at the sampling instant
   function automatic int ideal_code(input real v);
     real position;
     int  code;
@@ -355,66 +134,10 @@ module adc_sequencer_tb;
 
   always @(negedge track)
     if (rst_n === 1'b1) begin
-      active_offset = pending_offset;
-      active_force = pending_force;
-      active_bubble = pending_bubble;
       expected_high_q.push_back(ideal_code(vin));
       expected_low_q.push_back(on_transition(vin) ? ideal_code(vin) - 1 : ideal_code(vin));
       sampled_q.push_back(vin);
     end
-
-  // sub-ADC, decision 2 ns after the strobe, reset 1 ns after it falls
-  always @(posedge strobe_sub) begin : sub_adc
-    real level;
-    logic high;
-    logic low;
-    #0.5;
-    if (sub_input === 1'b1 && c4_out === 1'b0)
-      level = vin;
-    else if (sub_input === 1'b0 && c4_out === 1'b1)
-      level = voltage[OUT];
-    else begin
-      fail("sub-ADC input select not one-hot at the strobe");
-      level = 0.0;
-    end
-    high = level > SUB_THRESHOLD + active_offset;
-    low = level > -SUB_THRESHOLD + active_offset;
-    if (sub_input === 1'b1 && active_force != NO_FORCE) begin
-      high = active_force > 0;
-      low = active_force >= 0;
-    end
-    if (active_bubble && !high && low) begin
-      high = 1'b1;
-      low = 1'b0;
-    end
-    #1.5;
-    sub_high = high;
-    sub_low = low;
-  end
-
-  always @(negedge strobe_sub) begin
-    #1;
-    sub_high = 1'b0;
-    sub_low = 1'b0;
-  end
-
-  // flash
-  always @(posedge strobe_flash) begin : flash_adc
-    real level;
-    #0.5;
-    level = voltage[OUT];
-    #1.5;
-    flash_high = level > FLASH_THRESHOLD;
-    flash_mid = level > 0.0;
-    flash_low = level > -FLASH_THRESHOLD;
-  end
-
-  always @(negedge strobe_flash) begin
-    #1;
-    flash_high = 1'b0;
-    flash_mid = 1'b0;
-    flash_low = 1'b0;
-  end
 
   // output checks, in the first half of each clock
   int  clocks_since_valid = 0;
@@ -499,12 +222,11 @@ module adc_sequencer_tb;
       fail("cmfb not in phase a at the sampling instant");
 
   // stimulus
-  task automatic next_input(input real v, input real offset, input int force_d1, input bit bubble);
+  task automatic next_input(input real v, input real offset, input bit bubble);
     @(negedge track);
     #(2 * PERIOD);
     vin = v;
     pending_offset = offset;
-    pending_force = force_d1;
     pending_bubble = bubble;
     conversions_queued++;
   endtask
@@ -550,7 +272,16 @@ module adc_sequencer_tb;
   real fraction;
 
   initial begin
+    int errors;
     verbose = $test$plusargs("verbose");
+    model.read_parameters(IDEAL_PARAMETERS, errors);
+    if (errors > 0) begin
+      fail("model parameters not read");
+      finish_run();
+    end
+    vrefp = model.applied_vrefp;
+    vrefn = model.applied_vrefn;
+    vcm = model.applied_vcm;
 
     #5 rst_n = 1'b0;
     vin = centre(512);
@@ -563,56 +294,56 @@ module adc_sequencer_tb;
 
     // DC input, one result every 10 clocks
     for (int i = 0; i < 20; i++)
-      next_input(centre(512), 0.0, NO_FORCE, 1'b0);
+      next_input(centre(512), 0.0, 1'b0);
 
     // ends, zero and the +/-250 mV decision boundaries
-    next_input(-VREF, 0.0, NO_FORCE, 1'b0);
-    next_input(VREF, 0.0, NO_FORCE, 1'b0);
-    next_input(0.0, 0.0, NO_FORCE, 1'b0);
-    next_input(SUB_THRESHOLD, 0.0, NO_FORCE, 1'b0);
-    next_input(-SUB_THRESHOLD, 0.0, NO_FORCE, 1'b0);
-    for (int d = 0; d <= 1; d++) begin
-      next_input(centre(640), 0.0, d, 1'b0);
-      next_input(centre(639), 0.0, d, 1'b0);
-    end
-    for (int d = -1; d <= 0; d++) begin
-      next_input(centre(384), 0.0, d, 1'b0);
-      next_input(centre(383), 0.0, d, 1'b0);
+    next_input(-VREF, 0.0, 1'b0);
+    next_input(VREF, 0.0, 1'b0);
+    next_input(0.0, 0.0, 1'b0);
+    next_input(SUB_THRESHOLD, 0.0, 1'b0);
+    next_input(-SUB_THRESHOLD, 0.0, 1'b0);
+
+    // both first decisions next to each boundary, moved by a sub-ADC offset
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      next_input(centre(640), 0.2 * sign, 1'b0);
+      next_input(centre(639), 0.2 * sign, 1'b0);
+      next_input(centre(384), 0.2 * sign, 1'b0);
+      next_input(centre(383), 0.2 * sign, 1'b0);
     end
 
     // every code centre, which includes every major transition
     for (int code = 0; code < 1024; code++)
-      next_input(centre(code), 0.0, NO_FORCE, 1'b0);
+      next_input(centre(code), 0.0, 1'b0);
 
     // saturation
-    next_input(1.2, 0.0, NO_FORCE, 1'b0);
-    next_input(-1.2, 0.0, NO_FORCE, 1'b0);
-    next_input(2.0, 0.0, NO_FORCE, 1'b0);
-    next_input(-2.0, 0.0, NO_FORCE, 1'b0);
+    next_input(1.2, 0.0, 1'b0);
+    next_input(-1.2, 0.0, 1'b0);
+    next_input(2.0, 0.0, 1'b0);
+    next_input(-2.0, 0.0, 1'b0);
 
     // random inputs, kept 2 % of an LSB away from the transitions
     for (int i = 0; i < 300; i++) begin
       random_code = ($random(seed) & 32'h7fffffff) % 1024;
       fraction = 0.02 + 0.96 * (($random(seed) & 32'h7fffffff) % 1000000) / 1.0e6;
-      next_input((random_code - 512 + fraction) * LSB, 0.0, NO_FORCE, 1'b0);
+      next_input((random_code - 512 + fraction) * LSB, 0.0, 1'b0);
     end
 
     // sub-ADC offsets of +200 mV and -200 mV are absorbed by the redundancy
     for (int code = 0; code < 1024; code++)
-      next_input(centre(code), 0.2, NO_FORCE, 1'b0);
+      next_input(centre(code), 0.2, 1'b0);
     for (int code = 0; code < 1024; code += 3)
-      next_input(centre(code), -0.2, NO_FORCE, 1'b0);
+      next_input(centre(code), -0.2, 1'b0);
 
     // every D = 0 decision presented as a bubble
     for (int code = 0; code < 1024; code += 7)
-      next_input(centre(code), 0.0, NO_FORCE, 1'b1);
+      next_input(centre(code), 0.0, 1'b1);
 
     drain();
     run_reset_test();
 
     // conversions after the reset
     for (int i = 0; i < 3; i++)
-      next_input(centre(100 + 400 * i), 0.0, NO_FORCE, 1'b0);
+      next_input(centre(100 + 400 * i), 0.0, 1'b0);
     drain();
     @(posedge clk);
     #20;
@@ -644,8 +375,9 @@ module adc_sequencer_tb;
     #20;
     vin = centre(700);
     pending_offset = 0.0;
-    pending_force = NO_FORCE;
     pending_bubble = 1'b0;
+    model.cmp_sub_high = SUB_THRESHOLD;
+    model.cmp_sub_low = -SUB_THRESHOLD;
     valid_seen = 1'b0;
     last_cmfb_a = 1'b0;
     clocks_since_valid = 0;
@@ -766,6 +498,8 @@ module adc_sequencer_tb;
   end
 
   task automatic finish_run();
+    // every switch conflict or strobe of an unbiased or undefined core counts
+    failures += model.faults;
     if (conversions_checked < conversions_queued) begin
       fail($sformatf("%0d of %0d conversions checked", conversions_checked, conversions_queued));
       failures += conversions_queued - conversions_checked - 1;
