@@ -69,7 +69,8 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
    * - DNL from 4096 sine points cannot resolve 0.5 LSB
      - serious (stretch)
      - code density over at least 2^20 model samples of a slow ramp
-     - model bench, not written yet
+     - ``scripts/dnl.tcl`` and its tests (an ideal quantiser reads at most 0.05 LSB, a planted
+       0.3 LSB code 0.3 within 0.05); the model bench is not written yet
    * - data_valid pulses only on a changed code
      - minor
      - one pulse for every loaded result

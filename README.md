@@ -35,6 +35,7 @@ synthesisable SystemVerilog for sg13g2_stdcell at 1.2 V.
 | level_up, level_up_strobe, level_down | `cells/level_up.spice`, `cells/level_up_strobe.spice`, `cells/level_down.spice` | 1.2 V to 3.3 V shifter and switch driver that turns on through an RC delay and off without it, with its two output stages sized to the load by a drive parameter and skewed so that a switch opens fast and closes late (10 devices); a late_off flavour opens bottom-plate switches about 1 ns after the top plates, and a late_on flavour holds the OTA reset until the feedback switches have closed; a strobe variant with one output (8 devices); 3.3 V to 1.2 V inverter |
 | adc_core | `cells/adc_core.spice` | the analog core one level up: array, OTA, bias, five comparators, sub-ADC multiplexer, 27 drivers, five down-shifters, reference decoupling |
 | adc_sequencer | `rtl/adc_sequencer.sv` | slot counter, switch phases from registers (the CMFB phases alternate once a slot), comparator strobes, error correction, output register |
+| adc_model | `rtl/adc_model.sv`, runner top `rtl/adc_model_top.sv` | real-number model of adc_core for the chip's simulations and the long records: charge kept on each capacitor of each side, finite OTA gain, slewing and settling, offsets, comparator thresholds, sampling time constant and noise, all from a parameter file (`doc/model.rst`) |
 
 ## Ports of adc_core with its sequencer
 
@@ -59,9 +60,10 @@ means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the sequencer into a d_cosim library with Verilator (`build/cosim/`) and into a gate netlist on sg13g2_stdcell with Yosys (`build/gates/`), and draws the array with Magic (`build/layout/mdac_array.gds`) |
+| `make all` | builds the sequencer into a d_cosim library with Verilator (`build/cosim/`) and into a gate netlist on sg13g2_stdcell with Yosys (`build/gates/`), draws the array with Magic (`build/layout/mdac_array.gds`), and builds the model's runner with Verilator (`build/model/adc_model`) |
 | `make sim` | the main job: one staircase conversion run at tt through the whole converter, printing its 16 codes and the error figure |
-| `make test` | the project's own tests: the measurement scripts against known cases, lint and the self-checking logic bench |
+| `make test` | the project's own tests: the measurement scripts against known cases, lint, the self-checking logic bench around the model, and the model's runner |
+| `build/model/adc_model +params=FILE +record=KIND +out=FILE` | a staircase, sine or ramp record of the model (`doc/model.rst`); `scripts/model_sndr.tcl` and `scripts/dnl.tcl` read the sine and ramp records |
 | `make sim BENCH=sine CORNER=tt` | any bench at one corner |
 | `make signoff` | `signoff run` on every configuration in `signoff/`: `cyclic_adc.toml` (kind models, the whole converter with the extracted array) and `mdac_array.toml` (kind analog: DRC, LVS, extraction and the array's own gain row) |
 | `make crossings` | once, outside CI: each block's shortest bench at the supply, temperature and passive crossings (`doc/crossings.rst`) |
@@ -124,7 +126,7 @@ block is its schematic. The runs are named in the last column:
 | power | at most 3.5 mW, tt | 2.529 mW (avdd 2.503 mW, dvdd 0.027 mW), against 3.540 mW with the drivers sized for 1 pF | met | CI7, CI6 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | CI7 |
 | break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 2.02 ns (ff_cold) to 3.46 ns (ss_hot); 2.04 ns to 3.04 ns at the four crossings | met | CI7, X5 |
-| agreement, sndr, dnl_stretch | | the model is not written | open | |
+| agreement, sndr, dnl_stretch | | the model and its runner are written (`doc/model.rst`); the parameter benches and the model bench are not | open | |
 | flow_setup, flow_hold, flow_violations | | the flow is not set up | open | |
 
 With 0.5 ns of adverse skew the driver bench reads the top-plate switches fully off 0.28 ns (ff_cold)
