@@ -168,7 +168,7 @@ and any model fault.
        every 5 ns
    * - ramp
      - 2 lead and 2^20
-     - evenly stepped from 2 LSB below code 0 to 2 LSB above code 1023, one step a conversion
+     - evenly stepped from 8 LSB below code 0 to 8 LSB above code 1023, one step a conversion
 
 Measurements
 ------------
@@ -193,9 +193,9 @@ Measurements
        gain of the inner codes is outside 0.9 to 1.1, fewer than 2^20 samples, or a line is not an
        input and a 10-bit code
 
-Because the ramp passes the ends of the range by only 2 LSB, a record with an offset of more than
-about 2 LSB does not reach code 0 or code 1023, and dnl.tcl prints no figure for it. The ramp is
-therefore run with input_offset at 0.
+The ramp passes the ends of the range by 8 LSB, so a record with up to about 8 LSB of offset still
+reaches code 0 and code 1023, and the specification's 4 LSB can stay in the ramp as it does in the
+sine.
 
 Tests
 -----

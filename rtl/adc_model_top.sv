@@ -14,8 +14,8 @@ module adc_model_top;
   localparam real SINE_AMPLITUDE = 0.891;
   localparam real SINE_STEP = 5.0;
   localparam int  RAMP_SAMPLES = 1 << 20;
-  localparam real RAMP_LOW = -1.0 - 2.0 * LSB;
-  localparam real RAMP_HIGH = 1.0 + 2.0 * LSB;
+  localparam real RAMP_LOW = -1.0 - 8.0 * LSB;
+  localparam real RAMP_HIGH = 1.0 + 8.0 * LSB;
 
   // a new DC level reaches the input in slot 5 of the conversion before it
   localparam real LEVEL_DELAY = 4.5 * PERIOD;
