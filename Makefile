@@ -46,6 +46,8 @@ test-measure:
 	tclsh tests/startup.test
 	tclsh tests/stage_gain.test
 	tclsh tests/settling.test
+	tclsh tests/agreement.test
+	tclsh tests/model_params.test
 
 test-logic:
 	mkdir -p build/logic
