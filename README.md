@@ -72,6 +72,32 @@ means that everything that failed is listed in `signoff/pending`.
 
 The test command is `make test`.
 
+## Model parameters
+
+The real-number model takes every parameter from the corner at which it runs. `scripts/model_params.tcl`
+reads the capacitors from the netlist that signoff hands a command or post (the extracted array in this
+configuration) and runs four short block benches, `benches/model_*.sp`, through the corner's model header
+and netlist, each with ngspice on one thread in its own folder. The `model` bench and the staircase bench's
+post step both run it, so the two use the same parameters at a corner.
+
+| Parameter | From | Method |
+|---|---|---|
+| c1p to c8n | netlist | cap_cmim area and edge terms of the corner's capacitor section at its temperature, plus the extracted coupling between the capacitor's own two plates |
+| csump, csumn | netlist | extracted capacitance of the summing-node net to every other net, without the switch junctions and the OTA's input |
+| ota_gain, ota_offset | `model_ota.sp` | DC sweep of the OTA on a 5 pF load, with its CMFB node held through 1 GH at the switched-capacitor level and its input set by a weak servo. The gain is read from outputs 0.4 V apart |
+| ota_tau_1, ota_tau_3 | `model_settling.sp` | array, OTA, bias and comparators with the switch gates driven at the drivers' tt delays, 25 mV in and every decision at zero. The time from 10 % to 1 % of the slot's step, over ln 10 |
+| ota_slew | `model_settling.sp` | 0.46 V in, the slope between 20 % and 50 % of the 0.92 V step of slot 1 |
+| cmp_sub_high to cmp_flash_low | `model_comparator.sp` | six halvings of a 200 mV window around each ideal threshold, one strobe each through the strobe drivers, so 3.1 mV of resolution |
+| sample_tau, sample_dtau | `model_sample.sp` | phase lag at 1 MHz of the capacitor-weighted voltage across C1 to C4 against the 50 ohm source, at mid-swing and with the sides at +0.5 V and -0.5 V. sample_dtau is the mean of the two sides' change |
+| noise_rms | `model_sample.sp`, `model_ota.sp` | an estimate from .noise, the sampled kT/C of the tracking network (source resistors noiseless) and the OTA's input density over 10 MHz to 100 MHz, taken over each cycle's noise bandwidth 1/(4 tau) at a feedback factor of 1/2 and referred to the input |
+| vrefp, vrefn, vcm | | the bench's sources, 2.0 V, 1.0 V and 1.5 V |
+| input_offset | | 0 for the staircase and ramp records, the specification's 4 LSB (7.8125 mV) for the sine record |
+
+The staircase bench's post reads the transistor codes from its own log, makes the model's staircase record
+at the same corner and prints agreement_lsb, the largest code difference over the 16 levels. signoff writes
+no header file for a deck's post, so the post takes the corner's models, options and parameters from the
+top of the run's deck (`run.sp`).
+
 ## Results
 
 The converter benches simulate the drawn array, extracted by signoff (capacitance only); every other
@@ -104,7 +130,11 @@ block is its schematic. The runs are named in the last column:
   alone at the four crossings with the lean drivers (`doc/crossings.rst`);
 - **K1**: `make ordering-skew` on commit 5468812, 2026-12-23, with the drivers sized for 1 pF;
 - **O2**: `make offset-300` (300 fixed-seed samples at tt) on commit 5c542ec, 2026-12-23, with the
-  drivers sized for 1 pF.
+  drivers sized for 1 pF;
+- **P1**: `scripts/model_params.tcl` at the four corners on the working tree over commit 47b7b1a,
+  2026-12-24, from the header and netlist that signoff hands the model bench, and the model
+  bench by `signoff sim` at the four corners with a stand-in in place of the model runner, so that only
+  the parameters are figures of this design.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
@@ -124,8 +154,29 @@ block is its schematic. The runs are named in the last column:
 | power | at most 3.5 mW, tt | 2.529 mW (avdd 2.503 mW, dvdd 0.027 mW), against 3.540 mW with the drivers sized for 1 pF | met | CI7, CI6 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | CI7 |
 | break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 2.02 ns (ff_cold) to 3.46 ns (ss_hot); 2.04 ns to 3.04 ns at the four crossings | met | CI7, X5 |
-| agreement, sndr, dnl_stretch | | the model is not written | open | |
+| agreement, sndr, dnl_stretch | | the parameter benches run at the four corners (P1), but the model itself is not written | open | |
 | flow_setup, flow_hold, flow_violations | | the flow is not set up | open | |
+
+The block benches give the model these parameters (P1, extracted array, every other block its
+schematic). The OTA gain of the DC sweep lies within 0.6 dB of the ota_loop row's figures at ss_hot
+and ff_cold. cmp_flash_mid reads 1.6 mV at every corner because the mid threshold lies on the 3.1 mV
+grid of the search between 0 and 3.1 mV. The time constants are those of the whole slot network,
+switches included. At ss_hot ota_tau_1 is 9.88 ns, over the 8 ns that the Budgets table of "Cyclic
+ADC architecture" gives cycle 1, while the settling row reads 0.045 LSB there (CI7).
+
+| Parameter | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| ota_gain | 106.2 dB | 106.9 dB | 104.1 dB | 107.4 dB |
+| ota_tau_1 | 7.80 ns | 7.82 ns | 9.88 ns | 6.20 ns |
+| ota_tau_3 | 9.63 ns | 9.42 ns | 11.64 ns | 7.90 ns |
+| ota_slew | 53 V/us | 43 V/us | 46 V/us | 64 V/us |
+| sample_tau | 1.674 ns | 1.996 ns | 2.417 ns | 1.260 ns |
+| sample_dtau | +8.8 ps | -33.8 ps | -40.3 ps | -3.7 ps |
+| noise_rms (estimate from .noise) | 35.8 uV | 30.5 uV | 38.6 uV | 32.1 uV |
+| cmp_sub_high, cmp_sub_low | +/-245.3 mV | +/-254.7 mV | +/-251.6 mV | +/-242.2 mV |
+| cmp_flash_high, cmp_flash_low | +/-482.8 mV | +/-492.2 mV | +/-485.9 mV | +/-482.8 mV |
+| c1p | 7.252 pF | 7.970 pF | 7.974 pF | 6.530 pF |
+| csump, csumn | 233 fF, 235 fF | the same | the same | the same |
 
 With 0.5 ns of adverse skew the driver bench reads the top-plate switches fully off 0.28 ns (ff_cold)
 to 0.48 ns (ss_cold) before the first bottom-plate gate leaves its rail, and the closing gap before
@@ -172,6 +223,7 @@ eight runs sharing the eight cores; each run is one thread, so this is close to 
 | array_gain (array configuration) | two conversions | 90 s (tt), 123 s (ss_cold), 92 s (ss_hot), 96 s (ff_cold) | 4 corners |
 | DRC, LVS, extraction of the array | | 19 s, 6 s, 6 s | once, and LVS again for the layout fault |
 | logic | zero-delay Icarus | under 30 s | once, and once for its fault |
+| model parameter benches (P1) | DC, AC and noise of the OTA and the sampling network, 6 strobes of 12 ns, 0.6 us of the slot network | 18 s (tt), 27 s (ss_cold), 24 s (ss_hot), 30 s (ff_cold) | 4 corners in the model bench, 4 in the staircase's post, 4 for the model fault |
 
 CI7 took 3,579 s of wall time (21:19 to 22:19 on 2026-12-23) and printed 256.6 CPU-minutes of user
 time and 0.6 of system time, about 257 CPU-minutes, still over the 200 that CI is held to
