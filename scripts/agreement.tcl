@@ -82,6 +82,7 @@ if {[info script] eq $argv0} {
             if {![info exists ::env($name)]} { fail "$name is not set" }
         }
         set transistor [transistor_codes [file join $::env(SIGNOFF_DIR) run.log]]
+        model_runner
         set folder [file join $::env(SIGNOFF_DIR) model]
         set parameters [file join $folder staircase.params]
         write_parameters $parameters [measure $folder] 0

@@ -26,6 +26,10 @@ proc figure {script record name} {
 foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
     if {![info exists ::env($name)]} { fail "$name is not set" }
 }
+foreach script [list $sndr_script $dnl_script] {
+    if {![file readable $script]} { fail "no measurement $script" }
+}
+model_runner
 set folder [file join $::env(SIGNOFF_DIR) model]
 set parameters [measure $folder]
 write_parameters [file join $folder ramp.params] $parameters 0

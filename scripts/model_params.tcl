@@ -321,10 +321,15 @@ proc write_parameters {path parameters input_offset} {
     close $handle
 }
 
-# one record of the model runner
-proc model_record {kind parameters out} {
+proc model_runner {} {
     set runner [file join $::root build model adc_model]
     if {![file executable $runner]} { fail "no model runner at $runner (make model)" }
+    return $runner
+}
+
+# one record of the model runner
+proc model_record {kind parameters out} {
+    set runner [model_runner]
     file delete -force $out
     if {[catch {exec $runner +params=$parameters +record=$kind +out=$out +seed=1 2>@1} message]} {
         fail "the model stopped on the $kind record: $message"
