@@ -62,6 +62,8 @@ test-measure:
 	tclsh tests/settling.test
 	tclsh tests/model_sndr.test
 	tclsh tests/dnl.test
+	tclsh tests/agreement.test
+	tclsh tests/model_params.test
 
 test-model: model
 	tclsh tests/model.test
