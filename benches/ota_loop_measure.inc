@@ -258,6 +258,11 @@ else
     end
   end
 
+  * loop gains of the amplifying networks for the datasheet's plot
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_gain.txt t_dm_s1b t_dm_s2a t_dm_s37a t_dm_s37b t_dm_s89a t_dm_s89b
+
   if gain_found = 1
     echo "dc_gain_db = $&gain_worst"
   end

@@ -282,3 +282,11 @@ showed it.
        time is device evaluation, mostly of the roughly 2,000 devices of the logic on kit cells, so
        looser tolerances save nothing where the time goes
      - not used; the power bench stays at reltol 1e-4
+   * - Power bench with the lean drivers and the 0.5 ns step cap at looser tolerances, for CPU time
+       (run PW3, directly in ngspice from the harness' netlist of commit 47b7b1a): reltol 1e-3
+       stopped at 1.41 us after 368 CPU-s, reltol 3e-4 at 0.51 us, reltol 1e-3 with a 0.2 ns cap at
+       0.71 us, each with 'trouble with node vinp'; until its stop reltol 1e-3 ran at about 260 CPU-s
+       a simulated us against 390 at reltol 1e-4
+     - a NaN Newton iterate of the kind described for H1; the step cap that lets the analog benches
+       run through does not prevent it where the kit's 1.2 V cells switch
+     - not used; the power bench stays at reltol 1e-4 with the 0.5 ns cap
