@@ -44,9 +44,14 @@ module adc_sequencer (
   logic [9:0] code;
   logic       sub_enable;
   logic       flash_enable;
-  logic       c34_cmi_slot;
-  logic       track_slot;
-  logic       sampled;
+  logic       strobe_sub_rise;
+  logic       strobe_sub_fall;
+  logic       strobe_flash_rise;
+  logic       strobe_flash_fall;
+  logic       c34_top_cmi_rise;
+  logic       c34_top_cmi_fall;
+  logic       track_rise;
+  logic       track_fall;
 
   // slot sequence, reset parks the counter at IDLE so the first edge starts slot 0
   assign next_slot = (slot >= 4'd9) ? 4'd0 : slot + 4'd1;
@@ -78,9 +83,7 @@ module adc_sequencer (
       c2_top_sum   <= 1'b1;
       c34_top_sum  <= 1'b1;
       c78_top_sum  <= 1'b0;
-      c34_cmi_slot <= 1'b1;
       c78_top_cmi  <= 1'b0;
-      track_slot   <= 1'b1;
       c2_out       <= 1'b0;
       c3_out       <= 1'b0;
       c4_out       <= 1'b0;
@@ -95,9 +98,7 @@ module adc_sequencer (
       c2_top_sum   <= |entering[2:0];
       c34_top_sum  <= |entering[3:0] | entering[5] | entering[7];
       c78_top_sum  <= entering[4] | entering[6] | |entering[9:8];
-      c34_cmi_slot <= entering[0] | entering[4] | entering[6] | |entering[9:8];
       c78_top_cmi  <= entering[3] | entering[5] | entering[7];
-      track_slot   <= entering[0] | |entering[9:8];
       c2_out       <= entering[1];
       c3_out       <= |entering[2:1] | entering[4] | entering[6];
       c4_out       <= |entering[7:1];
@@ -123,33 +124,59 @@ module adc_sequencer (
     end
   end
 
-  // sampling instant, falling edge in slot 0
+  // top plates of C1 and C2 to vcmi
   // C1 and C2 are idle from slot 3, so their top plates close to vcmi at the falling edge in
   // slot 7 and the register needs no rising-edge partner. Their tracking still starts at slot 8,
   // when track closes the bottom plates.
   always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sampled     <= 1'b0;
+    if (!rst_n)
       c12_top_cmi <= 1'b1;
-    end else begin
-      sampled     <= slot == 4'd0;
+    else
       c12_top_cmi <= slot >= 4'd7;
+  end
+
+  // double-edge outputs
+  // The strobes rise at the falling edge and fall at the next rising one, and c34_top_cmi and
+  // track close at a rising edge and open at the sampling instant, which no single-edge flop can
+  // follow. Each of these outputs is the XOR of a rising-edge and a falling-edge flop, and each edge
+  // loads its own flop with the new output value XOR the other flop. Only one flop changes at an
+  // edge, half a clock after the other, so the XOR cannot glitch and both paths are timed to the
+  // output window like any other register output.
+
+  // rising-edge halves
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      strobe_sub_rise   <= 1'b0;
+      strobe_flash_rise <= 1'b0;
+      c34_top_cmi_rise  <= 1'b1;
+      track_rise        <= 1'b1;
+    end else begin
+      strobe_sub_rise   <= strobe_sub_fall;
+      strobe_flash_rise <= strobe_flash_fall;
+      c34_top_cmi_rise  <= c34_top_cmi_fall ^ (entering[0] | entering[4] | entering[6] | |entering[9:8]);
+      track_rise        <= track_fall ^ (entering[0] | |entering[9:8]);
     end
   end
 
-  // C3 and C4 hold the residue until the end of slot 7 and all four plates must open at the
-  // sampling instant, so these two close at a rising edge and open at a falling one. Each is a
-  // rising-edge and a falling-edge register ANDed; the two never change together, so the gate
-  // output cannot glitch.
-  assign c34_top_cmi = c34_cmi_slot & ~sampled;
-  assign track       = track_slot & ~sampled;
+  // falling-edge halves, with the sampling instant in slot 0 and the strobes at every mid-slot
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      strobe_sub_fall   <= 1'b0;
+      strobe_flash_fall <= 1'b0;
+      c34_top_cmi_fall  <= 1'b0;
+      track_fall        <= 1'b0;
+    end else begin
+      strobe_sub_fall   <= strobe_sub_rise ^ sub_enable;
+      strobe_flash_fall <= strobe_flash_rise ^ flash_enable;
+      c34_top_cmi_fall  <= c34_top_cmi_rise ^ (c34_top_cmi && slot != 4'd0);
+      track_fall        <= track_rise ^ (track && slot != 4'd0);
+    end
+  end
 
-  // comparator strobes, second half of the slot
-  // Over slots 0 to 7 the strobe changes at every clock edge, which no single-edge register can
-  // follow, so it stays a gate on the clock. The enables change only while clk is high, so the AND
-  // cannot glitch.
-  assign strobe_sub   = sub_enable & ~clk;
-  assign strobe_flash = flash_enable & ~clk;
+  assign strobe_sub   = strobe_sub_rise ^ strobe_sub_fall;
+  assign strobe_flash = strobe_flash_rise ^ strobe_flash_fall;
+  assign c34_top_cmi  = c34_top_cmi_rise ^ c34_top_cmi_fall;
+  assign track        = track_rise ^ track_fall;
 
   // decisions and the DAC bus, taken at the edge after each strobe
   always_ff @(posedge clk or negedge rst_n) begin
