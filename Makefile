@@ -9,9 +9,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= staircase
 CORNER ?= tt
 
-.PHONY: all cosim gates test test-measure test-logic signoff sim clean
+.PHONY: all cosim flow gates test test-measure test-logic test-flow signoff sim clean
 
-all: cosim gates layout
+all: cosim flow gates layout
 
 # sequencer for d_cosim, built by ngspice's Verilator script
 cosim: build/cosim/adc_sequencer_cosim.so
@@ -26,17 +26,24 @@ build/cosim/adc_sequencer_cosim.so: rtl/adc_sequencer.sv rtl/adc_sequencer_cosim
 	test "$$(grep -o 'out_[a-z]*' build/cosim/_obj_dir/outputs.h | tr '\n' ' ')" = "out_high out_low " \
 	  || { echo "cosim: unexpected output port order" >&2; rm -f $@; exit 1; }
 
-# sequencer on kit cells for the power bench, one spice subcircuit
+# sequencer through the kit's openroad flow, two cores
+FLOW_RESULTS := build/flow/results/ihp-sg13g2/adc_sequencer/base
+
+flow: $(FLOW_RESULTS)/6_final_cells.v
+
+$(FLOW_RESULTS)/6_final_cells.v: rtl/adc_sequencer.sv $(wildcard flow/*) scripts/flow.sh
+	rm -rf build/flow && mkdir -p build/flow
+	time scripts/flow.sh build/flow > build/flow/flow.log 2>&1 || { tail -n 30 build/flow/flow.log; exit 1; }
+
+# the routed sequencer on kit cells for the power bench, one spice subcircuit
 gates: build/gates/adc_sequencer_gates.spice
 
-build/gates/adc_sequencer_gates.spice: rtl/adc_sequencer.sv scripts/synth.tcl scripts/gates_spice.tcl
+build/gates/adc_sequencer_gates.spice: $(FLOW_RESULTS)/6_final_cells.v rtl/adc_sequencer.sv scripts/gates_spice.tcl
 	mkdir -p build/gates
-	yosys -q -l build/gates/yosys.log -c scripts/synth.tcl -- build/gates/adc_sequencer_gates.v \
-	  || { tail -n 30 build/gates/yosys.log; exit 1; }
-	tclsh scripts/gates_spice.tcl build/gates/adc_sequencer_gates.v $(STDCELL)/spice/sg13g2_stdcell.spice \
-	  adc_sequencer_gates > $@
+	tclsh scripts/gates_spice.tcl $< $(STDCELL)/spice/sg13g2_stdcell.spice $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	  rtl/adc_sequencer.sv adc_sequencer_gates > $@
 
-test: test-measure test-logic
+test: test-measure test-logic test-flow
 
 test-measure:
 	tclsh tests/endpoint_fit.test
@@ -47,6 +54,10 @@ test-measure:
 	tclsh tests/stage_gain.test
 	tclsh tests/settling.test
 
+test-flow:
+	tclsh tests/flow_figures.test
+	tclsh tests/gates_spice.test
+
 test-logic:
 	mkdir -p build/logic
 	verilator --lint-only -Wall rtl/adc_sequencer.sv
@@ -56,7 +67,7 @@ test-logic:
 	grep -q '^failures = 0$$' build/logic/adc_sequencer_tb.log
 	grep -q '^reset_unknowns = 0$$' build/logic/adc_sequencer_tb.log
 
-signoff: cosim layout
+signoff: cosim flow gates layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # one bench at one corner while designing

@@ -117,10 +117,13 @@ A second reading of the plan found six more faults, each with a failing case.
      - serious
      - switch outputs from flip-flops: the CMFB phases are now two registers that alternate each
        slot, and c12_top_cmi is one falling-edge register. The strobes, c34_top_cmi and track change
-       at both clock edges, which no single-edge register can give at a 10 MHz clock, and stay
-       glitch-free gates of a register and the clock or of two registers
-     - logic bench (edge checks of every registered output); the 0.5 ns output window of the flow
-       is not built (``signoff/pending``)
+       at both clock edges, which no single-edge register can give, so each is a double-edge
+       register, the XOR of a rising-edge and a falling-edge flip-flop of which only one changes at
+       an edge. The flow's SDC holds every switch and strobe output to a 0.5 ns window after the
+       mean clock arrival, from each edge that moves it, at the slow and the fast corner
+     - logic bench (edge checks of every registered output); the flow bench, whose slack rows
+       include the window paths of both corners (README, Logic flow). The double-edge outputs
+       pass one gate after their flip-flops (``signoff/pending``)
    * - Unequal coupling to C1 or C7 misses 0.1 % of gain in cycles that a C3-over-C4 figure never
        sees
      - serious

@@ -1,0 +1,5 @@
+# port delays against the built tree, then the repair that the flow skipped
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+repair_timing_helper
+detailed_placement

@@ -34,7 +34,7 @@ synthesisable SystemVerilog for sg13g2_stdcell at 1.2 V.
 | comparator | `cells/comparator.spice` | dynamic latch with input and reference pairs and an SR latch; threshold set by the width ratio |
 | level_up, level_up_strobe, level_down | `cells/level_up.spice`, `cells/level_up_strobe.spice`, `cells/level_down.spice` | 1.2 V to 3.3 V shifter and switch driver that turns on through an RC delay and off without it, with its two output stages sized to the load by a drive parameter and skewed so that a switch opens fast and closes late (10 devices); a late_off flavour opens bottom-plate switches about 1 ns after the top plates, and a late_on flavour holds the OTA reset until the feedback switches have closed; a strobe variant with one output (8 devices); 3.3 V to 1.2 V inverter |
 | adc_core | `cells/adc_core.spice` | the analog core one level up: array, OTA, bias, five comparators, sub-ADC multiplexer, 27 drivers, five down-shifters, reference decoupling |
-| adc_sequencer | `rtl/adc_sequencer.sv` | slot counter, switch phases from registers (the CMFB phases alternate once a slot), comparator strobes, error correction, output register |
+| adc_sequencer | `rtl/adc_sequencer.sv` | slot counter, switch phases from registers (the CMFB phases alternate once a slot; the strobes, c34_top_cmi and track are double-edge registers), comparator strobes, error correction, output register |
 
 ## Ports of adc_core with its sequencer
 
@@ -52,16 +52,18 @@ synthesisable SystemVerilog for sg13g2_stdcell at 1.2 V.
 
 ## Building and testing
 
-The tools are ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, Magic, Tcl 8.6 and the IHP
+The tools are ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD, KLayout, Magic,
+Tcl 8.6, OpenROAD-flow-scripts under `$FLOW_HOME` (its `flow` folder, with the ihp-sg13g2 platform) and the IHP
 SG13G2 kit under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command installed on the
 machine (`signoff help`). Its last line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make all` | builds the sequencer into a d_cosim library with Verilator (`build/cosim/`) and into a gate netlist on sg13g2_stdcell with Yosys (`build/gates/`), and draws the array with Magic (`build/layout/mdac_array.gds`) |
+| `make all` | builds the sequencer into a d_cosim library with Verilator (`build/cosim/`), takes it through the kit's OpenROAD flow (`make flow`, `build/flow/`), converts the routed netlist into SPICE for the power bench (`build/gates/`), and draws the array with Magic (`build/layout/mdac_array.gds`) |
+| `make flow` | the sequencer alone through the OpenROAD flow (`scripts/flow.sh`), on two cores |
 | `make sim` | the main job: one staircase conversion run at tt through the whole converter, printing its 16 codes and the error figure |
-| `make test` | the project's own tests: the measurement scripts against known cases, lint and the self-checking logic bench |
+| `make test` | the project's own tests: the measurement scripts, the flow's report parser and the netlist converter against known cases, lint and the self-checking logic bench |
 | `make sim BENCH=sine CORNER=tt` | any bench at one corner |
 | `make signoff` | `signoff run` on every configuration in `signoff/`: `cyclic_adc.toml` (kind models, the whole converter with the extracted array) and `mdac_array.toml` (kind analog: DRC, LVS, extraction and the array's own gain row) |
 | `make crossings` | once, outside CI: each block's shortest bench at the supply, temperature and passive crossings (`doc/crossings.rst`) |
@@ -71,6 +73,54 @@ means that everything that failed is listed in `signoff/pending`.
 | `.ci/run` | the whole CI: packages, build, `make test`, the open items and `signoff run`, then its wall and CPU time |
 
 The test command is `make test`.
+
+## Logic flow
+
+`scripts/flow.sh` takes `rtl/adc_sequencer.sv` through the stock OpenROAD-flow-scripts flow for the
+ihp-sg13g2 platform, with the settings of `flow/config.mk` and the constraints of
+`flow/adc_sequencer.sdc`. The flow repairs the slow (1.08 V, 125 C) and the fast (1.32 V, -40 C)
+Liberty corners of sg13g2_stdcell in one session, with a 5 % early and late derate on every cell and
+net, at the benches' 10 MHz clock with 50 % duty. The floorplan is held at 55 % utilization, which
+gives a die of 127.8 um square with the platform's power ring. The clock tree keeps the Liberty
+fanout limit of 8, and the port delays are set again once the tree is built, because they count
+from the mean clock arrival at the registers.
+
+| Ports | Constraint |
+|---|---|
+| sub_high, sub_low, flash_high, flash_mid, flash_low | valid at most 45 ns after the falling edge (the decision window); changing at the earliest 0.5 ns after either edge, since the comparators clear once the strobe falls |
+| rst_n | asynchronous: at most 10 ns to every register, no hold check |
+| switch and strobe outputs | a 0.5 ns window after the mean clock arrival, from each edge that moves the output, late and early: 0.35 ns to 0.85 ns at slow and 0.1 ns to 0.6 ns at fast; 30 fF load |
+| data[9:0], data_valid | at most 20 ns after the rising edge; 10 fF load |
+
+The drivers in adc_core rely on the controls lying within 0.5 ns of each other. The window opens later
+at the slow corner, because a flip-flop's clock-to-output delay there is more than twice that of the
+fast corner, and one window for both corners would spend the 0.5 ns on that spread. The flow's
+two-corner session cannot place a window per corner, so it is given their span (0.1 ns to 0.85 ns),
+and the flow bench then times each corner alone, on the routed parasitics, against its own window.
+The strobes, c34_top_cmi and track change at both clock edges. Each is the XOR of a rising-edge and a
+falling-edge flip-flop, of which only one changes at an edge, and each edge is timed to its own window.
+The crossed pairings (a rising-edge flip-flop against the falling edge's window and the reverse) are
+false paths.
+
+The flow bench (`scripts/flow_check.sh`) runs `scripts/flow_timing.tcl` in OpenROAD once for each
+corner and reads the reports with `scripts/flow_figures.tcl`:
+
+| Figure | Definition |
+|---|---|
+| flow.setup_slack_ns | worst setup slack of either corner, window paths included |
+| flow.hold_slack_ns | worst hold slack of either corner, window paths included |
+| flow.violations | violations left by the detailed router, antenna violations, and at each corner the max slew, capacitance and fanout violations, the unconstrained endpoints, and every edge of a switch or strobe output that is not timed to its window both late and early |
+
+A report that is missing or has a line it cannot read gives no figure, and so does a window that is not
+0.5 ns wide or whose paths do not set the worst slacks. The router's count is read from its report and
+checked against the last count in its log.
+
+The power bench simulates the routed netlist, with its clock tree, port, fanout and repair buffers, and
+the tree's dummy loads, whose outputs are left open. `scripts/gates_spice.tcl` converts the flow's
+final netlist with every instance (`6_final_cells.v`) and orders the subcircuit's pins as the ports of
+`rtl/adc_sequencer.sv`. The fill cells (sg13g2_fill_1 and sg13g2_fill_2) have no devices, so they
+are counted in the header of the SPICE netlist and left out, and any other cell without devices
+stops the conversion. The platform has no tap cells, and the flow places no decap cells.
 
 ## Results
 
@@ -104,11 +154,17 @@ block is its schematic. The runs are named in the last column:
   alone at the four crossings with the lean drivers (`doc/crossings.rst`);
 - **K1**: `make ordering-skew` on commit 5468812, 2026-12-23, with the drivers sized for 1 pF;
 - **O2**: `make offset-300` (300 fixed-seed samples at tt) on commit 5c542ec, 2026-12-23, with the
-  drivers sized for 1 pF.
+  drivers sized for 1 pF;
+- **F1**: `make flow` and `signoff sim signoff/cyclic_adc.toml flow` on the working tree after commit
+  eaae1ec, 2026-12-24, three times with the same routed netlist;
+- **S2**: `signoff sim signoff/cyclic_adc.toml staircase --corner tt` on commit eaae1ec, the
+  sequencer's double-edge registers in the d_cosim library, 2026-12-24;
+- **PW3**: `signoff sim signoff/cyclic_adc.toml power --corner tt` on the working tree after commit
+  eaae1ec, with the routed netlist of F1, 2026-12-24.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| staircase | at most 2 LSB, every corner | 0 LSB at the four corners (all 16 codes ideal); the same 16 codes at ss_cold with reltol 1e-4 and default tolerances | met | CI7, R3 |
+| staircase | at most 2 LSB, every corner | 0 LSB at the four corners (all 16 codes ideal); the same 16 codes at ss_cold with reltol 1e-4 and default tolerances, and at tt with the double-edge registers | met | CI7, R3, S2 |
 | offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | mean +0.052 LSB, sigma 0.752 LSB, 3 sigma -2.20 to +2.31 LSB | met | CI7 |
 | offset, 300 samples (once, outside CI) | | drivers sized for 1 pF: all 300 samples, mean -0.031 LSB, sigma 0.772 LSB, 3 sigma -2.35 to +2.28 LSB, extremes -2.14 and +2.21 LSB; not run again with the lean drivers | within the limit | O2 |
 | gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | mean -0.018 %, sigma 0.023 %, 3 sigma -0.086 % to +0.050 % | met | CI7 |
@@ -121,11 +177,11 @@ block is its schematic. The runs are named in the last column:
 | settling | at most 0.25 LSB, every corner | 0.0046 (tt), 0.0044 (ss_cold), 0.045 (ss_hot), 0.0003 LSB (ff_cold) | met | CI7 |
 | startup | at most 1 LSB, every corner | 0 LSB (step 257) at the four corners | met | CI7 |
 | sine | at least 56 dB, tt | 60.35 dB (31 points, -1 dBFS) | met | CI7 |
-| power | at most 3.5 mW, tt | 2.529 mW (avdd 2.503 mW, dvdd 0.027 mW), against 3.540 mW with the drivers sized for 1 pF | met | CI7, CI6 |
+| power | at most 3.5 mW, tt | 2.551 mW (avdd 2.503 mW, dvdd 0.048 mW) with the routed netlist, codes 700 and 300; 2.529 mW (dvdd 0.027 mW) with the earlier Yosys netlist, and 3.540 mW with the drivers sized for 1 pF | met | PW3, CI7, CI6 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | CI7 |
 | break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 2.02 ns (ff_cold) to 3.46 ns (ss_hot); 2.04 ns to 3.04 ns at the four crossings | met | CI7, X5 |
 | agreement, sndr, dnl_stretch | | the model is not written | open | |
-| flow_setup, flow_hold, flow_violations | | the flow is not set up | open | |
+| flow_setup, flow_hold, flow_violations | slack at least 0 at slow and fast with a 5 % derate, no violation | setup slack 0.076 ns (slow, the falling-edge window of track), hold slack 0.084 ns (fast, the window of c3_out), no violation; the controls change 0.437 ns to 0.774 ns after the mean clock arrival at slow and 0.184 ns to 0.322 ns at fast | met | F1 |
 
 With 0.5 ns of adverse skew the driver bench reads the top-plate switches fully off 0.28 ns (ff_cold)
 to 0.48 ns (ss_cold) before the first bottom-plate gate leaves its rail, and the closing gap before
@@ -164,7 +220,7 @@ eight runs sharing the eight cores; each run is one thread, so this is close to 
 | startup | 4.45 us | 259 s (tt), 247 s (ss_cold), 202 s (ss_hot), 248 s (ff_cold) | 4 corners |
 | sine | 33.45 us | 2135 s (tt); 2837 s in CI6 | tt |
 | offset | 1.05 us | 61 to 89 s a sample, 2228 s for 30 | 30 samples at tt |
-| power | 4.5 us | 1753 s (tt) | tt |
+| power | 4.5 us | 2197 s (tt) with the routed netlist (PW3), 1753 s with the Yosys netlist | tt |
 | stage_gain | two conversions and a probe | 61 to 104 s a sample, 2318 s for 30 | 30 samples at tt |
 | settling | 0.95 us | 37 s (tt), 36 s (ss_cold), 35 s (ss_hot), 37 s (ff_cold) | 4 corners |
 | ota_loop | AC, seven networks | 50 s (tt), 76 s (ss_cold), 56 s (ss_hot), 79 s (ff_cold) | 4 corners, and 4 more for its fault |
@@ -172,6 +228,7 @@ eight runs sharing the eight cores; each run is one thread, so this is close to 
 | array_gain (array configuration) | two conversions | 90 s (tt), 123 s (ss_cold), 92 s (ss_hot), 96 s (ff_cold) | 4 corners |
 | DRC, LVS, extraction of the array | | 19 s, 6 s, 6 s | once, and LVS again for the layout fault |
 | logic | zero-delay Icarus | under 30 s | once, and once for its fault |
+| flow | two OpenROAD timing sessions and the parser | 2 CPU-s (F1) | once |
 
 CI7 took 3,579 s of wall time (21:19 to 22:19 on 2026-12-23) and printed 256.6 CPU-minutes of user
 time and 0.6 of system time, about 257 CPU-minutes, still over the 200 that CI is held to
@@ -187,6 +244,12 @@ delay elements in place of every driver (L1); in CI7 the whole staircase at tt r
 simulated us. The staircase at ss_cold with reltol 1e-4 and the default
 tolerances gives the same 16 codes as the harness' settings, at 2.9 times the CPU (3,598 s against
 1,233 s, R3 and R1).
+
+The logic flow adds 82 to 98 CPU-s to `make all` (77 s to 93 s of wall time on one or two cores,
+F1) and 2 CPU-s to `signoff run`. The routed netlist has 323 cells, where the Yosys netlist of the earlier
+sequencer had 179 (the clock tree with its dummy loads, and the port, fanout and repair buffers make
+most of the difference), so the power bench costs
+2,197 CPU-s in place of 1,753 (PW3). CI grows by about 9 CPU-minutes with them.
 
 ## Open items
 
