@@ -283,7 +283,7 @@ showed it.
        looser tolerances save nothing where the time goes
      - not used; the power bench stays at reltol 1e-4
    * - Power bench with the lean drivers and the 0.5 ns step cap at looser tolerances, for CPU time
-       (run PW3, directly in ngspice from the harness' netlist of commit 47b7b1a): reltol 1e-3
+       (run PW4, directly in ngspice from the harness' netlist of commit 47b7b1a): reltol 1e-3
        stopped at 1.41 us after 368 CPU-s, reltol 3e-4 at 0.51 us, reltol 1e-3 with a 0.2 ns cap at
        0.71 us, each with 'trouble with node vinp'; until its stop reltol 1e-3 ran at about 260 CPU-s
        a simulated us against 390 at reltol 1e-4

@@ -3,11 +3,19 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# the decks include their files by paths from the project root
+# The decks include their files by paths from the project root, and the measurement writes its
+# loop gains into the folder it runs in, so each deck runs in a scratch folder on the root's path.
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ota_loop_test_[pid]]
+file mkdir $scratch
+set handle [open [file join $scratch .spiceinit] w]
+puts $handle "set num_threads=1"
+puts $handle "setcs sourcepath = ( \$sourcepath $root )"
+close $handle
+
 proc run_deck {name} {
     set saved [pwd]
-    cd $::root
-    catch {exec ngspice -b [file join tests cases ota_loop $name.sp] 2>@1} output
+    cd $::scratch
+    catch {exec ngspice -b [file join $::root tests cases ota_loop $name.sp] 2>@1} output
     cd $saved
     return $output
 }
@@ -58,4 +66,5 @@ test withhold-weak-reversed-booster "a booster loop of negative sign under 0 dB 
 
 set failed $::tcltest::numTests(Failed)
 cleanupTests
+file delete -force $scratch
 exit [expr {$failed > 0}]
