@@ -116,6 +116,11 @@ build/layout/mdac_array.gds: scripts/mdac_array.tcl
 layout-png: build/layout/mdac_array.gds
 	python3 scripts/layout_png.py $< $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/mdac_array.png
 
+# the datasheet's curves from the last signoff run of cyclic_adc; needs matplotlib
+.PHONY: datasheet-plots
+datasheet-plots:
+	python3 scripts/datasheet_plots.py build/signoff/cyclic_adc doc
+
 .PHONY: crossings offset-300 ordering-skew
 
 # once-only runs outside CI; each leaves its log in build/ for doc/crossings.rst and the README
