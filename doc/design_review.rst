@@ -46,7 +46,8 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
    * - A full-scale sine clips with the offset, and a model without offset misses it
      - serious
      - every SNDR record at -1 dBFS, the model's record with the specification's 4 LSB offset
-     - model bench, not written yet
+     - model bench at every corner: 60.81 dB (ss_hot) to 60.87 dB with the 4 LSB offset (run CI8 of
+       the README)
    * - Stage-gain budget has no room for unequal layout coupling
      - serious
      - Cu of 1200 um2, C3/C4 and C7/C8 routed identically, mean below 0.02 %
@@ -70,7 +71,8 @@ exist yet, the row says so and the item stands in ``signoff/pending``.
      - serious (stretch)
      - code density over at least 2^20 model samples of a slow ramp
      - ``scripts/dnl.tcl`` and its tests (an ideal quantiser reads at most 0.05 LSB, a planted
-       0.3 LSB code 0.3 within 0.05); the model bench is not written yet
+       0.3 LSB code 0.3 within 0.05); the model bench at every corner, 0.033 LSB to 0.046 LSB over
+       2^20 ramp samples (CI8)
    * - data_valid pulses only on a changed code
      - minor
      - one pulse for every loaded result
@@ -187,6 +189,8 @@ A reading of the second landing and its clean-clone CI found five more items.
        with the default tolerances gives the same 16 codes as the harness' settings (runs R3, R1)
    * - CI's time nears the 120-minute landing limit
      - risk
-     - the lean drivers; the power bench at looser settings was tried and stops (run H1)
-     - CI7: 3,579 s of wall time and about 257 CPU-minutes, against 4,365 s and about 298 in CI6,
-       still over the 200 CPU-minutes that CI is held to (listed under ``ci_cpu_budget``)
+     - the lean drivers; the power bench at looser settings was tried, without and with the step
+       cap, and stops (runs H1, PW4)
+     - CI8, with the model bench, the agreement steps, the flow and the routed power netlist added:
+       3,664 s of wall time and about 243.5 CPU-minutes, against 3,579 s and 257 in CI7, still over
+       the 200 CPU-minutes that CI is held to (listed under ``ci_cpu_budget``)

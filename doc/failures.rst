@@ -290,3 +290,13 @@ showed it.
      - a NaN Newton iterate of the kind described for H1; the step cap that lets the analog benches
        run through does not prevent it where the kit's 1.2 V cells switch
      - not used; the power bench stays at reltol 1e-4 with the 0.5 ns cap
+   * - Planted circuit fault of the sndr row (one C1p square drawn as a dummy) not counted caught in
+       CI8: the model bench read sndr 37.24 dB at tt, but exited without a figure at ss_cold and
+       ss_hot (slot 1 residue 42.6 mV and 44.0 mV, where the settling bench's check holds it within
+       10 % of 50 mV) and at ff_cold (the p side of the sampling network reads a lag of -16 ps and
+       the n side 2.52 ns, against 1.26 ns for both without the fault)
+     - the slip takes an eighth of C1p and upsets the slot network and the sampling network by more
+       than the parameter benches accept as a working circuit; why the faulted sampling network reads
+       a negative lag on one side was not isolated
+     - not mended; the checks that refuse the readings are kept, and the fault stays listed in
+       ``signoff/pending``

@@ -23,6 +23,8 @@ synthesisable SystemVerilog for sg13g2_stdcell at 1.2 V.
                  adc_sequencer (1.2 V): slots, strobes, correction --> data[9:0], data_valid
 ```
 
+The datasheet is `doc/datasheet.rst`.
+
 ## Blocks
 
 | Block | Source | Content |
@@ -72,6 +74,7 @@ means that everything that failed is listed in `signoff/pending`.
 | `make offset-300` | once, outside CI: the offset bench with 300 fixed-seed samples |
 | `make ordering-skew` | once, outside CI: the staircase at tt with every opening control 0.5 ns to 1.0 ns late against the closing ones |
 | `make layout-png` | redraws `doc/mdac_array.png` with KLayout's Python module |
+| `make datasheet-plots` | redraws the datasheet's curves (`doc/staircase.png`, `doc/spectrum.png`, `doc/loop_gain.png`) from the last `signoff run` of cyclic_adc; needs matplotlib |
 | `.ci/run` | the whole CI: packages, build, `make test`, the open items and `signoff run`, then its wall and CPU time |
 
 The test command is `make test`.
@@ -155,9 +158,13 @@ stops the conversion. The platform has no tap cells, and the flow places no deca
 The converter benches simulate the drawn array, extracted by signoff (capacitance only); every other
 block is its schematic. The runs are named in the last column:
 
-- **CI7**: the whole of CI on a clean clone of commit 41c2d9d, 2026-12-23 (`HOME=$(mktemp -d)
+- **CI8**: the whole of CI on a clean clone of commit e5ff2d5, 2026-12-24 (`HOME=$(mktemp -d)
   CI=true bash .ci/run`, eight cores, nothing else running): four corners, 30 mismatch samples for
-  offset and stage_gain, the extracted array in every converter bench, the lean switch drivers;
+  offset and stage_gain, the extracted array in every converter bench, the lean switch drivers, the
+  model bench and the staircase's agreement step, the flow bench and the power bench on the routed
+  netlist. cyclic_adc ended SIGNOFF FAIL on one fault that was not caught (below), so CI stopped
+  before the array configuration;
+- **CI7**: the same on commit 41c2d9d, 2026-12-23, before the model and the flow;
 - **CI6**: the same on commit 5c542ec, the same day, with the switch drivers sized for 1 pF;
 - **CI5**: the same on commit 5468812, the same day; it differs from CI6 only in the settling bench,
   whose step cap made it refuse its ss_hot run (`doc/failures.rst`), so CI stopped before the
@@ -192,35 +199,41 @@ block is its schematic. The runs are named in the last column:
 - **S2**: `signoff sim signoff/cyclic_adc.toml staircase --corner tt` on commit eaae1ec, the
   sequencer's double-edge registers in the d_cosim library, 2026-12-24;
 - **PW3**: `signoff sim signoff/cyclic_adc.toml power --corner tt` on the working tree after commit
-  eaae1ec, with the routed netlist of F1, 2026-12-24.
+  eaae1ec, with the routed netlist of F1, 2026-12-24;
+- **PW4**: the power bench at looser tolerances under the 0.5 ns cap, run directly in ngspice from
+  the harness' netlist of commit 47b7b1a, 2026-12-24 (`doc/failures.rst`);
+- **M1**: the model's runner alone on its ideal parameters (`doc/model.rst`).
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
-| staircase | at most 2 LSB, every corner | 0 LSB at the four corners (all 16 codes ideal); the same 16 codes at ss_cold with reltol 1e-4 and default tolerances, and at tt with the double-edge registers | met | CI7, R3, S2 |
-| offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | mean +0.052 LSB, sigma 0.752 LSB, 3 sigma -2.20 to +2.31 LSB | met | CI7 |
+| staircase | at most 2 LSB, every corner | 0 LSB at the four corners (all 16 codes ideal); the same 16 codes at ss_cold with reltol 1e-4 and default tolerances | met | CI8, R3 |
+| offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | mean +0.052 LSB, sigma 0.752 LSB, 3 sigma -2.20 to +2.31 LSB | met | CI8 |
 | offset, 300 samples (once, outside CI) | | drivers sized for 1 pF: all 300 samples, mean -0.031 LSB, sigma 0.772 LSB, 3 sigma -2.35 to +2.28 LSB, extremes -2.14 and +2.21 LSB; not run again with the lean drivers | within the limit | O2 |
-| gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | mean -0.018 %, sigma 0.023 %, 3 sigma -0.086 % to +0.050 % | met | CI7 |
+| gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | mean -0.018 %, sigma 0.023 %, 3 sigma -0.086 % to +0.050 % | met | CI8 |
 | array_gain (array configuration) | within 0.1 %, every corner, no mismatch | -0.0208 % (tt), -0.0441 % (ss_cold), -0.0505 % (ss_hot), +0.0373 % (ff_cold); DRC clean, LVS match, layout fault caught | met | CI7 |
 | array_gain_budget (stretch) | within 0.02 % | missed at every corner, largest -0.0505 % (ss_hot) | stretch | CI7 |
-| ota_gain | at least 80 dB, every corner | 103.5 dB (ss_hot) to 106.8 dB (ff_cold) | met | CI7 |
-| phase_margin | at least 60 degrees, worst slot network | 86.2 (ff_cold) to 87.1 degrees | met | CI7 |
-| cm_phase_margin | at least 45 degrees, worst slot network | 78.3 (ff_cold) to 79.6 degrees | met | CI7 |
-| booster_phase_margin | at least 45 degrees, every booster loop | 60.6 (ff_cold) to 64.6 degrees | met | CI7 |
-| settling | at most 0.25 LSB, every corner | 0.0046 (tt), 0.0044 (ss_cold), 0.045 (ss_hot), 0.0003 LSB (ff_cold) | met | CI7 |
-| startup | at most 1 LSB, every corner | 0 LSB (step 257) at the four corners | met | CI7 |
-| sine | at least 56 dB, tt | 60.35 dB (31 points, -1 dBFS) | met | CI7 |
-| power | at most 3.5 mW, tt | 2.551 mW (avdd 2.503 mW, dvdd 0.048 mW) with the routed netlist, codes 700 and 300; 2.529 mW (dvdd 0.027 mW) with the earlier Yosys netlist, and 3.540 mW with the drivers sized for 1 pF | met | PW3, CI7, CI6 |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset | met | CI7 |
-| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 2.02 ns (ff_cold) to 3.46 ns (ss_hot); 2.04 ns to 3.04 ns at the four crossings | met | CI7, X5 |
-| agreement, sndr, dnl_stretch | | the model, its runner and the parameter benches are built (P1 for the parameters); not yet run together through signoff | open | |
-| flow_setup, flow_hold, flow_violations | slack at least 0 at slow and fast with a 5 % derate, no violation | setup slack 0.076 ns (slow, the falling-edge window of track), hold slack 0.084 ns (fast, the window of c3_out), no violation; the controls change 0.437 ns to 0.774 ns after the mean clock arrival at slow and 0.184 ns to 0.322 ns at fast | met | F1 |
+| ota_gain | at least 80 dB, every corner | 103.5 dB (ss_hot) to 106.8 dB (ff_cold) | met | CI8 |
+| phase_margin | at least 60 degrees, worst slot network | 86.2 (ff_cold) to 87.1 degrees | met | CI8 |
+| cm_phase_margin | at least 45 degrees, worst slot network | 78.3 (ff_cold) to 79.6 degrees | met | CI8 |
+| booster_phase_margin | at least 45 degrees, every booster loop | 60.6 (ff_cold) to 64.6 degrees | met | CI8 |
+| settling | at most 0.25 LSB, every corner | 0.0046 (tt), 0.0044 (ss_cold), 0.045 (ss_hot), 0.0003 LSB (ff_cold) | met | CI8 |
+| startup | at most 1 LSB, every corner | 0 LSB (step 257) at the four corners | met | CI8 |
+| sine | at least 56 dB, tt | 60.35 dB (31 points, -1 dBFS) | met | CI8 |
+| power | at most 3.5 mW, tt | 2.551 mW (avdd 2.503 mW, dvdd 0.048 mW) with the routed netlist, codes 700 and 300; 2.529 mW (dvdd 0.027 mW) with the earlier Yosys netlist, and 3.540 mW with the drivers sized for 1 pF | met | CI8, CI7, CI6 |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset, the bench running the sequencer around the model | met | CI8 |
+| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 2.02 ns (ff_cold) to 3.46 ns (ss_hot); 2.04 ns to 3.04 ns at the four crossings | met | CI8, X5 |
+| agreement | at most 1 LSB, every corner | 0 LSB at the four corners (model and transistors give the same 16 codes) | met | CI8 |
+| sndr | at least 56 dB, every corner (model) | 60.85 (tt), 60.85 (ss_cold), 60.81 (ss_hot), 60.87 dB (ff_cold), 4096 points at -1 dBFS with 4 LSB of offset; the stretch of 59 dB is met too | met | CI8 |
+| dnl_stretch | at most 0.5 LSB (model, stretch) | 0.035 (tt), 0.033 (ss_cold), 0.045 (ss_hot), 0.046 LSB (ff_cold), code density over 2^20 ramp samples | met | CI8 |
+| model fault (mdac_array_c1p_square_dummy) | sndr must fail | 37.24 dB at tt; no figure at ss_cold, ss_hot and ff_cold, where the parameter benches refuse the faulted array's readings, so signoff does not count it caught (`signoff/pending`) | open | CI8 |
+| flow_setup, flow_hold, flow_violations | slack at least 0 at slow and fast with a 5 % derate, no violation | setup slack 0.076 ns (slow, the falling-edge window of track), hold slack 0.084 ns (fast, the window of c3_out), no violation; the controls change 0.437 ns to 0.774 ns after the mean clock arrival at slow and 0.184 ns to 0.322 ns at fast | met | CI8, F1 |
 
 The block benches give the model these parameters (P1, extracted array, every other block its
 schematic). The OTA gain of the DC sweep lies within 0.6 dB of the ota_loop row's figures at ss_hot
 and ff_cold. cmp_flash_mid reads 1.6 mV at every corner because the mid threshold lies on the 3.1 mV
 grid of the search between 0 and 3.1 mV. The time constants are those of the whole slot network,
 switches included. At ss_hot ota_tau_1 is 9.88 ns, over the 8 ns that the Budgets table of "Cyclic
-ADC architecture" gives cycle 1, while the settling row reads 0.045 LSB there (CI7).
+ADC architecture" gives cycle 1, while the settling row reads 0.045 LSB there (CI8).
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -238,7 +251,7 @@ ADC architecture" gives cycle 1, while the settling row reads 0.045 LSB there (C
 
 With 0.5 ns of adverse skew the driver bench reads the top-plate switches fully off 0.28 ns (ff_cold)
 to 0.48 ns (ss_cold) before the first bottom-plate gate leaves its rail, and the closing gap before
-the OTA reset opens 1.95 ns (ff_cold) to 3.63 ns (ss_hot) (CI7). A transition of the bottom-plate
+the OTA reset opens 1.95 ns (ff_cold) to 3.63 ns (ss_hot) (CI7, the same drivers as CI8). A transition of the bottom-plate
 driver with its load costs 3.6 pJ (ss_hot) to 6.4 pJ (ff_cold), 4.8 pJ at tt, against about 14 pJ
 for the drivers sized for 1 pF. The staircase with every opening control late (`make
 ordering-skew`) gave all 16 codes ideal at tt on the earlier drivers (K1), but the skews that it
@@ -264,46 +277,53 @@ window.
 Whole-converter benches use gear integration with reltol 1e-3, a charge tolerance of 0.1 fC, abstol
 10 pA, vntol 10 uV and a 0.5 ns step cap (`benches/converter.inc`); the gate-level power bench runs
 at reltol 1e-4 with its clock and reset edges in 0.1 ns pieces and the same 0.5 ns cap (`benches/converter_gates.inc`, `benches/power.sp`).
-The table gives each bench's time a run in CI7, from its start to the end of its log, with up to
+The table gives each bench's time a run in CI8, from its start to the end of its log, with up to
 eight runs sharing the eight cores; each run is one thread, so this is close to its CPU time.
 
-| Bench | Simulated | Time a run (CI7) | Runs in CI |
+| Bench | Simulated | Time a run (CI8) | Runs in CI |
 |---|---|---|---|
-| staircase | 18.45 us | 1173 s (tt), 1163 s (ss_cold), 1087 s (ss_hot), 1234 s (ff_cold); 1441 s to 1534 s in CI6 | 4 corners |
-| startup | 4.45 us | 259 s (tt), 247 s (ss_cold), 202 s (ss_hot), 248 s (ff_cold) | 4 corners |
-| sine | 33.45 us | 2135 s (tt); 2837 s in CI6 | tt |
-| offset | 1.05 us | 61 to 89 s a sample, 2228 s for 30 | 30 samples at tt |
-| power | 4.5 us | 2197 s (tt) with the routed netlist (PW3), 1753 s with the Yosys netlist | tt |
-| stage_gain | two conversions and a probe | 61 to 104 s a sample, 2318 s for 30 | 30 samples at tt |
-| settling | 0.95 us | 37 s (tt), 36 s (ss_cold), 35 s (ss_hot), 37 s (ff_cold) | 4 corners |
-| ota_loop | AC, seven networks | 50 s (tt), 76 s (ss_cold), 56 s (ss_hot), 79 s (ff_cold) | 4 corners, and 4 more for its fault |
-| driver | 265 ns | 32 s (tt), 30 s (ss_cold), 29 s (ss_hot), 28 s (ff_cold) | 4 corners |
-| array_gain (array configuration) | two conversions | 90 s (tt), 123 s (ss_cold), 92 s (ss_hot), 96 s (ff_cold) | 4 corners |
-| DRC, LVS, extraction of the array | | 19 s, 6 s, 6 s | once, and LVS again for the layout fault |
-| logic | zero-delay Icarus | under 30 s | once, and once for its fault |
-| model parameter benches (P1) | DC, AC and noise of the OTA and the sampling network, 6 strobes of 12 ns, 0.6 us of the slot network | 18 s (tt), 27 s (ss_cold), 24 s (ss_hot), 30 s (ff_cold) | 4 corners in the model bench, 4 in the staircase's post, 4 for the model fault |
-| flow | two OpenROAD timing sessions and the parser | 2 CPU-s (F1) | once |
+| staircase | 18.45 us, then the agreement step | 984 s (tt), 1053 s (ss_cold), 949 s (ss_hot), 1081 s (ff_cold), and 17 s to 29 s for the agreement step after each; 1087 s to 1234 s in CI7 | 4 corners |
+| startup | 4.45 us | 226 s (tt), 232 s (ss_cold), 206 s (ss_hot), 240 s (ff_cold) | 4 corners |
+| sine | 33.45 us | 1998 s (tt); 2135 s in CI7 | tt |
+| offset | 1.05 us | 54 to 75 s a sample, 1922 s for 30 | 30 samples at tt |
+| power | 4.5 us | 2365 s (tt) with the routed netlist; 2197 s alone (PW3), 1753 s with the Yosys netlist (CI7) | tt |
+| stage_gain | two conversions and a probe | 61 to 77 s a sample, 2072 s for 30 | 30 samples at tt |
+| model | block benches, then 4096 sine and 2^20 ramp conversions of the model | 34 s (tt), 47 s (ss_cold), 37 s (ss_hot), 36 s (ff_cold) | 4 corners, and 4 more for its fault |
+| settling | 0.95 us | 40 s (tt), 39 s (ss_cold), 41 s (ss_hot), 49 s (ff_cold) | 4 corners |
+| ota_loop | AC, seven networks | 54 s (tt), 82 s (ss_cold), 63 s (ss_hot), 85 s (ff_cold) | 4 corners, and 4 more for its fault |
+| driver | 265 ns | 30 s (tt), 33 s (ss_cold), 29 s (ss_hot), 28 s (ff_cold) | 4 corners |
+| flow | two OpenROAD timing sessions and the parser | 1 s | once |
+| logic | zero-delay Icarus, the sequencer around the model | 7 s | once, and once for its fault |
+| array_gain (array configuration) | two conversions | 90 s (tt), 123 s (ss_cold), 92 s (ss_hot), 96 s (ff_cold) in CI7 | 4 corners |
+| DRC, LVS, extraction of the array | | 19 s, 6 s, 6 s in CI7 | once, and LVS again for the layout fault |
 
-CI7 took 3,579 s of wall time (21:19 to 22:19 on 2026-12-23) and printed 256.6 CPU-minutes of user
-time and 0.6 of system time, about 257 CPU-minutes, still over the 200 that CI is held to
-(`signoff/pending`). cyclic_adc ended SIGNOFF OPEN (every failing row listed, both faults caught)
-and mdac_array SIGNOFF PASS. Against CI6 (about 298 CPU-minutes, 4,365 s) the lean drivers took
-12 % to 27 % off the converter benches: the staircases 78 minutes in place of 97, the sine 36 in
-place of 47, the offset samples 37 in place of 42 and the startup runs 16 in place of 22. The 30 stage_gain
-samples (39 minutes) have no drivers in them, and the gate-level power bench (29 minutes) spends its
-time in the roughly 2,000 devices of the logic on kit cells, at reltol 1e-4 because every looser
-setting tried stops (`doc/failures.rst`). Run alone, a 2.45 us slice of the staircase at tt costs
-113 CPU-s with the lean drivers against 164 with the drivers sized for 1 pF, and 76 with ideal
-delay elements in place of every driver (L1); in CI7 the whole staircase at tt ran at 64 CPU-s a
-simulated us. The staircase at ss_cold with reltol 1e-4 and the default
-tolerances gives the same 16 codes as the harness' settings, at 2.9 times the CPU (3,598 s against
-1,233 s, R3 and R1).
+CI8 took 3,664 s of wall time (00:41 to 01:42 on 2026-12-24) and printed 242.7 CPU-minutes of user
+time and 0.8 of system time, about 243.5 CPU-minutes, still over the 200 that CI is held to
+(`signoff/pending`), and it stopped before the array configuration (about 7 CPU-minutes in CI7).
+Against CI7 (257 CPU-minutes, 3,579 s) it added the model bench, the staircase's agreement steps,
+the model fault, the logic flow and the routed netlist in the power bench, and it still came out
+lower: the logic bench now runs in 7 s in place of about 22 s, and the converter benches took 5 % to
+16 % less time than in CI7 with unchanged analog circuits (the staircases 68 minutes in place of 78),
+a difference whose cause was not isolated. The largest
+items are the four staircases (68 minutes), the power bench (39), the 30 stage_gain samples (35,
+no drivers in them), the sine (33), the 30 offset samples (32) and the startup runs (15). The power
+bench spends its time in the devices of the logic on kit cells, at reltol 1e-4 because every looser
+setting tried stops, with or without the step cap (H1, PW4). Signoff started the sine and the power
+bench about 19 minutes into the run, so those two set its end. Run alone, a 2.45 us slice of the
+staircase at tt costs 113 CPU-s with the lean drivers against 164 with the drivers sized for 1 pF,
+and 76 with ideal delay elements in place of every driver (L1). The staircase at ss_cold with reltol
+1e-4 and the default tolerances gives the same 16 codes as the harness' settings, at 2.9 times the
+CPU (3,598 s against 1,233 s, R3 and R1).
+
+The model's runner converts about 4,600 conversions a second on the staircase record with its
+start-up, 12,800 on the sine record and 90,000 on the ramp (M1). The transistor staircase at tt
+converts 18 conversions in 984 s (CI8), about 0.018 a second, so the model is about 250,000 times
+faster on the same 16 levels.
 
 The logic flow adds 82 to 98 CPU-s to `make all` (77 s to 93 s of wall time on one or two cores,
-F1) and 2 CPU-s to `signoff run`. The routed netlist has 323 cells, where the Yosys netlist of the earlier
-sequencer had 179 (the clock tree with its dummy loads, and the port, fanout and repair buffers make
-most of the difference), so the power bench costs
-2,197 CPU-s in place of 1,753 (PW3). CI grows by about 9 CPU-minutes with them.
+F1). The routed netlist has 323 cells, where the Yosys netlist of the earlier sequencer had 179 (the
+clock tree with its dummy loads, and the port, fanout and repair buffers make most of the
+difference), so the power bench costs 2,197 CPU-s alone in place of 1,753 (PW3).
 
 ## Open items
 
