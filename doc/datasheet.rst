@@ -121,11 +121,12 @@ Conversion timing
 
 A conversion takes ten clock periods (slots). The input is tracked on C1 to C4 in slots 8, 9 and the
 first half of slot 0 and sampled at the falling clock edge in slot 0, the top plates opening before
-the input switches. Slots 1 to 8 each amplify one residue and resolve 1.5 bits with the two sub-ADC
-comparators at mid-slot; the flash resolves the eighth residue at mid-slot 9. The result is loaded
-into the output register with data_valid one conversion later, so the latency is one conversion
-(10 clocks) plus one clock. The switch drivers inside adc_core give every transmission gate at least
-1.5 ns of break-before-make and open a capacitor's bottom-plate switches after its top-plate switches.
+the input switches. The sub-ADC resolves 1.5 bits of the sampled input just after that edge and of
+the residues of slots 1 to 7 at mid-slot, slots 1 to 8 each amplify one residue, and the flash
+resolves the eighth residue at mid-slot 9. The code is loaded into the output register, with
+data_valid high for one clock, at the start of the next conversion, about ten clock periods after
+its sampling edge. The switch drivers inside adc_core give every transmission gate at least 1.5 ns of
+break-before-make and open a capacitor's bottom-plate switches after its top-plate switches.
 
 Performance
 -----------

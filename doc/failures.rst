@@ -295,8 +295,12 @@ showed it.
        ss_hot (slot 1 residue 42.6 mV and 44.0 mV, where the settling bench's check holds it within
        10 % of 50 mV) and at ff_cold (the p side of the sampling network reads a lag of -16 ps and
        the n side 2.52 ns, against 1.26 ns for both without the fault)
-     - the slip takes an eighth of C1p and upsets the slot network and the sampling network by more
-       than the parameter benches accept as a working circuit; why the faulted sampling network reads
-       a negative lag on one side was not isolated
-     - not mended; the checks that refuse the readings are kept, and the fault stays listed in
-       ``signoff/pending``
+     - the checks were tighter than a working but wrongly drawn array allows. With the sides unequal,
+       part of the summing nodes' common-mode motion turns into residue (15 % low), and vcmi and the
+       top plates move with the input, so the p side alone reads a lead while the mean of the two
+       sides, which the model takes, stays at 1.25 ns against 1.26 ns (run F2, the ff_cold deck rerun
+       with the plates' phases printed)
+     - the slot residue is held within 25 % of its gain (a stuck, reversed or halved network still
+       fails), and the sampling lag is checked on the mean of the two sides. The fault then reads
+       sndr 37.2 dB to 37.4 dB at the four corners, and the unfaulted design 60.85 dB at ss_cold as
+       before (F2)

@@ -40,8 +40,8 @@ def figure_table(run):
     return rows
 
 
-def model_codes(run, corner):
-    path = run / "spec" / "staircase" / corner / "model" / "staircase.txt"
+# codes of a model record, one "input_volts code" line a conversion
+def record_codes(path):
     codes = []
     for line in read_text(path).splitlines():
         fields = line.split()
@@ -49,6 +49,10 @@ def model_codes(run, corner):
             fail(f"unreadable line in {path}: {line}")
         codes.append(int(fields[1]))
     return codes
+
+
+def model_codes(run, corner):
+    return record_codes(run / "spec" / "staircase" / corner / "model" / "staircase.txt")
 
 
 # staircase transfer and its error after end-point removal
@@ -92,13 +96,7 @@ def spectrum_db(codes):
 def spectra(run, out, model_corner):
     text = read_text(run / "spec" / "sine" / "tt" / "run.log")
     codes = numbered(text, "code")
-    path = run / "spec" / "model" / model_corner / "model" / "sine.txt"
-    model = []
-    for line in read_text(path).splitlines():
-        fields = line.split()
-        if len(fields) != 2:
-            fail(f"unreadable line in {path}: {line}")
-        model.append(int(fields[1]))
+    model = record_codes(run / "spec" / "model" / model_corner / "model" / "sine.txt")
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.5))
     bins = spectrum_db(codes)
     upper.plot(np.arange(1, len(bins) + 1) / len(codes), bins, "o-", markersize=3)

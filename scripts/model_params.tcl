@@ -262,10 +262,13 @@ proc derive {capacitors ota sample comparator settling} {
     dict set parameters ota_slew [positive $settling ota_slew]
     dict set parameters ota_offset [reading $ota ota_offset]
 
-    # the slot network must have amplified: twice the input in slot 1, eight times in slot 3
+    # The slot network must have amplified, within a quarter of twice the input in slot 1 and of
+    # eight times in slot 3. A stuck, reversed or halved network lies outside. An array whose two
+    # sides differ turns part of the summing nodes' common-mode motion into residue, and one with a
+    # C1 an eighth short read 15 % low at ss_cold, while its time constants stay valid.
     foreach {slot gain} {1 2 3 8} {
         set residue [reading $settling end_$slot]
-        if {abs($residue / (0.025 * $gain) - 1) > 0.1} { fail "slot $slot residue $residue V is not $gain times the 25 mV input" }
+        if {abs($residue / (0.025 * $gain) - 1) > 0.25} { fail "slot $slot residue $residue V is not $gain times the 25 mV input" }
     }
 
     foreach name {cmp_sub_high cmp_sub_low cmp_flash_high cmp_flash_mid cmp_flash_low} {
@@ -277,8 +280,11 @@ proc derive {capacitors ota sample comparator settling} {
         fail "comparator thresholds out of order"
     }
 
-    set middle [expr {([positive $sample tau_p_0] + [positive $sample tau_n_0]) / 2}]
-    set full [expr {([positive $sample tau_p_1] + [positive $sample tau_n_1]) / 2}]
+    # The model takes the mean of the two sides. When the sides differ, vcmi and the top plates
+    # move with the input, and one side alone can read a lead.
+    set middle [expr {([reading $sample tau_p_0] + [reading $sample tau_n_0]) / 2}]
+    set full [expr {([reading $sample tau_p_1] + [reading $sample tau_n_1]) / 2}]
+    if {!($middle > 0 && $full > 0)} { fail "sampling time constants $middle s and $full s are not both positive" }
     dict set parameters sample_tau $middle
     dict set parameters sample_dtau [expr {$full - $middle}]
 

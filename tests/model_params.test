@@ -104,11 +104,24 @@ foreach {name readings} [list \
     no_gain [list [dict remove $ota ota_gain] $sample $comparator $settling] \
     negative_tau [list $ota $sample $comparator [dict replace $settling ota_tau_3 -9e-9]] \
     half_residue [list $ota $sample $comparator [dict replace $settling end_1 0.025]] \
+    low_residue [list $ota $sample $comparator [dict replace $settling end_3 0.145]] \
+    high_residue [list $ota $sample $comparator [dict replace $settling end_1 0.065]] \
+    reversed_residue [list $ota $sample $comparator [dict replace $settling end_1 -0.05]] \
+    leading_sides [list $ota [dict replace $sample tau_p_0 -1.0e-9 tau_n_0 0.5e-9] $comparator $settling] \
     no_noise [list $ota [dict replace $sample sample_noise 0] $comparator $settling]] {
     test derive-refuse-$name "no parameters with $name" -body {
         lindex [call "puts \[derive {c1p 1} $readings\]"] 0
     } -result 1
 }
+
+# a working array drawn wrong: residue 15 % low, one side reading a lead, the mean lag positive
+test derive-uneven-sides "parameters from an array whose sides differ" -body {
+    set readings [list $ota [dict replace $sample tau_p_0 -0.016e-9 tau_n_0 2.52e-9] $comparator \
+        [dict replace $settling end_1 0.0426]]
+    lassign [call "puts \[derive {c1p 1} $readings\]"] status output
+    if {$status} { return $output }
+    near [dict get $output sample_tau] 1.252e-9
+} -result 1
 
 # log lines that void a run
 foreach {name line answer} {

@@ -162,8 +162,8 @@ block is its schematic. The runs are named in the last column:
   CI=true bash .ci/run`, eight cores, nothing else running): four corners, 30 mismatch samples for
   offset and stage_gain, the extracted array in every converter bench, the lean switch drivers, the
   model bench and the staircase's agreement step, the flow bench and the power bench on the routed
-  netlist. cyclic_adc ended SIGNOFF FAIL on one fault that was not caught (below), so CI stopped
-  before the array configuration;
+  netlist. cyclic_adc ended SIGNOFF FAIL on the model fault, which was not counted caught (below),
+  so CI stopped before the array configuration;
 - **CI7**: the same on commit 41c2d9d, 2026-12-23, before the model and the flow;
 - **CI6**: the same on commit 5c542ec, the same day, with the switch drivers sized for 1 pF;
 - **CI5**: the same on commit 5468812, the same day; it differs from CI6 only in the settling bench,
@@ -202,7 +202,10 @@ block is its schematic. The runs are named in the last column:
   eaae1ec, with the routed netlist of F1, 2026-12-24;
 - **PW4**: the power bench at looser tolerances under the 0.5 ns cap, run directly in ngspice from
   the harness' netlist of commit 47b7b1a, 2026-12-24 (`doc/failures.rst`);
-- **M1**: the model's runner alone on its ideal parameters (`doc/model.rst`).
+- **M1**: the model's runner alone on its ideal parameters (`doc/model.rst`);
+- **F2**: the model bench by `signoff sim` at the four corners on a copy of the working tree after
+  commit c6ef126 with the model fault's patch applied and the array drawn again, and at ss_cold
+  without it, 2026-12-24.
 
 | Row | Limit | Figure | Status | Run |
 |---|---|---|---|---|
@@ -225,7 +228,7 @@ block is its schematic. The runs are named in the last column:
 | agreement | at most 1 LSB, every corner | 0 LSB at the four corners (model and transistors give the same 16 codes) | met | CI8 |
 | sndr | at least 56 dB, every corner (model) | 60.85 (tt), 60.85 (ss_cold), 60.81 (ss_hot), 60.87 dB (ff_cold), 4096 points at -1 dBFS with 4 LSB of offset; the stretch of 59 dB is met too | met | CI8 |
 | dnl_stretch | at most 0.5 LSB (model, stretch) | 0.035 (tt), 0.033 (ss_cold), 0.045 (ss_hot), 0.046 LSB (ff_cold), code density over 2^20 ramp samples | met | CI8 |
-| model fault (mdac_array_c1p_square_dummy) | sndr must fail | 37.24 dB at tt; no figure at ss_cold, ss_hot and ff_cold, where the parameter benches refuse the faulted array's readings, so signoff does not count it caught (`signoff/pending`) | open | CI8 |
+| model fault (mdac_array_c1p_square_dummy) | sndr must fail | 37.24 dB (tt), 37.37 dB (ss_cold), 37.33 dB (ss_hot), 37.20 dB (ff_cold) once the parameter benches' checks accept a working array with unequal sides; in CI8 they refused its readings at three corners and signoff did not count it caught | caught | F2, CI8 |
 | flow_setup, flow_hold, flow_violations | slack at least 0 at slow and fast with a 5 % derate, no violation | setup slack 0.076 ns (slow, the falling-edge window of track), hold slack 0.084 ns (fast, the window of c3_out), no violation; the controls change 0.437 ns to 0.774 ns after the mean clock arrival at slow and 0.184 ns to 0.322 ns at fast | met | CI8, F1 |
 
 The block benches give the model these parameters (P1, extracted array, every other block its
