@@ -132,8 +132,9 @@ Performance
 -----------
 
 Every figure below comes from a run named in the last column: CI8 is the whole of CI on a clean
-clone of commit e5ff2d5 (2026-12-24), CI7 the same on commit 41c2d9d, whose array and array bench
-are unchanged, and O2 the 300-sample offset run. Transistor figures simulate every analog block as its
+clone of commit e5ff2d5 (2026-12-24), whose figures CI10 on the final commit c5877b1 repeated
+exactly, CI7 the same on commit 41c2d9d, whose array and array bench are unchanged (CI10 repeated
+them too), and O2 the 300-sample offset run. Transistor figures simulate every analog block as its
 schematic with the drawn array extracted (capacitance only); model figures take every parameter from
 block benches run at the same corner. The noise in the model is an estimate from .noise, since
 ngspice has no periodic noise analysis.

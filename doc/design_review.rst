@@ -191,6 +191,6 @@ A reading of the second landing and its clean-clone CI found five more items.
      - risk
      - the lean drivers; the power bench at looser settings was tried, without and with the step
        cap, and stops (runs H1, PW4)
-     - CI8, with the model bench, the agreement steps, the flow and the routed power netlist added:
-       3,664 s of wall time and about 243.5 CPU-minutes, against 3,579 s and 257 in CI7, still over
-       the 200 CPU-minutes that CI is held to (listed under ``ci_cpu_budget``)
+     - CI10, with the model bench, the agreement steps, the flow and the routed power netlist added:
+       3,532 s of wall time and about 233 CPU-minutes, against 3,579 s and 257 in CI7, still over the
+       200 CPU-minutes that CI is held to (listed under ``ci_cpu_budget``)

@@ -158,7 +158,10 @@ stops the conversion. The platform has no tap cells, and the flow places no deca
 The converter benches simulate the drawn array, extracted by signoff (capacitance only); every other
 block is its schematic. The runs are named in the last column:
 
-- **CI8**: the whole of CI on a clean clone of commit e5ff2d5, 2026-12-24 (`HOME=$(mktemp -d)
+- **CI10**: the whole of CI on a clean clone of commit c5877b1, 2026-12-24 (`HOME=$(mktemp -d)
+  CI=true bash .ci/run`, eight cores, nothing else running): green, cyclic_adc SIGNOFF PASS with its
+  three faults caught and mdac_array SIGNOFF PASS; every figure of cyclic_adc is the same as in CI8;
+- **CI8**: the same on commit e5ff2d5, 2026-12-24 (`HOME=$(mktemp -d)
   CI=true bash .ci/run`, eight cores, nothing else running): four corners, 30 mismatch samples for
   offset and stage_gain, the extracted array in every converter bench, the lean switch drivers, the
   model bench and the staircase's agreement step, the flow bench and the power bench on the routed
@@ -213,8 +216,8 @@ block is its schematic. The runs are named in the last column:
 | offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | mean +0.052 LSB, sigma 0.752 LSB, 3 sigma -2.20 to +2.31 LSB | met | CI8 |
 | offset, 300 samples (once, outside CI) | | drivers sized for 1 pF: all 300 samples, mean -0.031 LSB, sigma 0.772 LSB, 3 sigma -2.35 to +2.28 LSB, extremes -2.14 and +2.21 LSB; not run again with the lean drivers | within the limit | O2 |
 | gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | mean -0.018 %, sigma 0.023 %, 3 sigma -0.086 % to +0.050 % | met | CI8 |
-| array_gain (array configuration) | within 0.1 %, every corner, no mismatch | -0.0208 % (tt), -0.0441 % (ss_cold), -0.0505 % (ss_hot), +0.0373 % (ff_cold); DRC clean, LVS match, layout fault caught | met | CI7 |
-| array_gain_budget (stretch) | within 0.02 % | missed at every corner, largest -0.0505 % (ss_hot) | stretch | CI7 |
+| array_gain (array configuration) | within 0.1 %, every corner, no mismatch | -0.0208 % (tt), -0.0441 % (ss_cold), -0.0505 % (ss_hot), +0.0373 % (ff_cold); DRC clean, LVS match, layout fault caught | met | CI10, CI7 |
+| array_gain_budget (stretch) | within 0.02 % | missed at every corner, largest -0.0505 % (ss_hot) | stretch | CI10, CI7 |
 | ota_gain | at least 80 dB, every corner | 103.5 dB (ss_hot) to 106.8 dB (ff_cold) | met | CI8 |
 | phase_margin | at least 60 degrees, worst slot network | 86.2 (ff_cold) to 87.1 degrees | met | CI8 |
 | cm_phase_margin | at least 45 degrees, worst slot network | 78.3 (ff_cold) to 79.6 degrees | met | CI8 |
@@ -228,7 +231,7 @@ block is its schematic. The runs are named in the last column:
 | agreement | at most 1 LSB, every corner | 0 LSB at the four corners (model and transistors give the same 16 codes) | met | CI8 |
 | sndr | at least 56 dB, every corner (model) | 60.85 (tt), 60.85 (ss_cold), 60.81 (ss_hot), 60.87 dB (ff_cold), 4096 points at -1 dBFS with 4 LSB of offset; the stretch of 59 dB is met too | met | CI8 |
 | dnl_stretch | at most 0.5 LSB (model, stretch) | 0.035 (tt), 0.033 (ss_cold), 0.045 (ss_hot), 0.046 LSB (ff_cold), code density over 2^20 ramp samples | met | CI8 |
-| model fault (mdac_array_c1p_square_dummy) | sndr must fail | 37.24 dB (tt), 37.37 dB (ss_cold), 37.33 dB (ss_hot), 37.20 dB (ff_cold) once the parameter benches' checks accept a working array with unequal sides; in CI8 they refused its readings at three corners and signoff did not count it caught | caught | F2, CI8 |
+| model fault (mdac_array_c1p_square_dummy) | sndr must fail | 37.24 dB (tt), 37.37 dB (ss_cold), 37.33 dB (ss_hot), 37.20 dB (ff_cold) once the parameter benches' checks accept a working array with unequal sides; in CI8 they refused its readings at three corners and signoff did not count it caught | caught | CI10, F2, CI8 |
 | flow_setup, flow_hold, flow_violations | slack at least 0 at slow and fast with a 5 % derate, no violation | setup slack 0.076 ns (slow, the falling-edge window of track), hold slack 0.084 ns (fast, the window of c3_out), no violation; the controls change 0.437 ns to 0.774 ns after the mean clock arrival at slow and 0.184 ns to 0.322 ns at fast | met | CI8, F1 |
 
 The block benches give the model these parameters (P1, extracted array, every other block its
@@ -299,6 +302,11 @@ eight runs sharing the eight cores; each run is one thread, so this is close to 
 | logic | zero-delay Icarus, the sequencer around the model | 7 s | once, and once for its fault |
 | array_gain (array configuration) | two conversions | 90 s (tt), 123 s (ss_cold), 92 s (ss_hot), 96 s (ff_cold) in CI7 | 4 corners |
 | DRC, LVS, extraction of the array | | 19 s, 6 s, 6 s in CI7 | once, and LVS again for the layout fault |
+
+CI10, on the final commit, took 3,532 s of wall time (01:59 to 02:59 on 2026-12-24) and printed
+232.4 CPU-minutes of user time and 0.9 of system time, about 233 CPU-minutes, with both
+configurations run (its staircases 909 s to 986 s a corner, sine 1846 s, power 2195 s, offset 1723 s
+and stage_gain 1940 s for 30 samples each). It is still over the 200 that CI is held to.
 
 CI8 took 3,664 s of wall time (00:41 to 01:42 on 2026-12-24) and printed 242.7 CPU-minutes of user
 time and 0.8 of system time, about 243.5 CPU-minutes, still over the 200 that CI is held to
