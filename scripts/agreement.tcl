@@ -3,6 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts model_params.tcl]
+source [file join $root scripts model_record.tcl]
 
 proc fail {message} {
     puts stderr "agreement: $message"
@@ -44,23 +45,16 @@ proc transistor_codes {path} {
     return $codes
 }
 
-# "input_volts code" lines of the runner's staircase record, at the deck's levels
+# the runner's staircase record, one line at each of the deck's levels
 proc model_codes {path} {
-    set codes {}
+    lassign [read_model_record $path] inputs codes
+    if {[llength $codes] != $::levels} { fail "the record has [llength $codes] levels, not $::levels" }
     set level 0
-    foreach line [split [string trimright [read_text $path]] \n] {
+    foreach input $inputs {
         incr level
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] != 2 || ![string is double -strict [lindex $words 0]] || ![is_code [lindex $words 1]]} {
-            fail "unreadable record line $level: $line"
-        }
-        set input [expr {([ideal_code $level] - 511.5) * $::lsb}]
-        if {$level > $::levels || abs([lindex $words 0] - $input) > 1e-6} {
-            fail "record line $level is at [lindex $words 0] V, not at level $level ($input V)"
-        }
-        lappend codes [expr {int([lindex $words 1])}]
+        set expected [expr {([ideal_code $level] - 511.5) * $::lsb}]
+        if {abs($input - $expected) > 1e-6} { fail "record line $level is at $input V, not at level $level ($expected V)" }
     }
-    if {$level != $::levels} { fail "the record has $level levels, not $::levels" }
     return $codes
 }
 
