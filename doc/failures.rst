@@ -304,3 +304,11 @@ showed it.
        fails), and the sampling lag is checked on the mean of the two sides. The fault then reads
        sndr 37.2 dB to 37.4 dB at the four corners, and the unfaulted design 60.85 dB at ss_cold as
        before (F2)
+   * - Logic flow with one 0.5 ns output window for both Liberty corners: the switch and strobe
+       outputs closed only to within about 0.02 ns of it, missing by up to 0.017 ns (flow set-up
+       runs before F1)
+     - a flip-flop's clock-to-output delay at the slow corner is about 2.5 times that at the fast
+       one, so one window spends most of the 0.5 ns on the spread between corners
+     - the window is placed at each corner after the mean clock arrival, 0.35 ns to 0.85 ns at slow
+       and 0.1 ns to 0.6 ns at fast; the flow's two-corner session gets their span and the flow bench
+       times each corner alone against its own window (F1: setup slack 0.076 ns, hold 0.084 ns)

@@ -156,7 +156,7 @@ stops the conversion. The platform has no tap cells, and the flow places no deca
 ## Results
 
 The converter benches simulate the drawn array, extracted by signoff (capacitance only); every other
-block is its schematic. The runs are named in the last column:
+block is its schematic. The Source column says which, and the runs are named in the last column:
 
 - **CI10**: the whole of CI on a clean clone of commit c5877b1, 2026-12-24 (`HOME=$(mktemp -d)
   CI=true bash .ci/run`, eight cores, nothing else running): green, cyclic_adc SIGNOFF PASS with its
@@ -210,29 +210,29 @@ block is its schematic. The runs are named in the last column:
   commit c6ef126 with the model fault's patch applied and the array drawn again, and at ss_cold
   without it, 2026-12-24.
 
-| Row | Limit | Figure | Status | Run |
-|---|---|---|---|---|
-| staircase | at most 2 LSB, every corner | 0 LSB at the four corners (all 16 codes ideal); the same 16 codes at ss_cold with reltol 1e-4 and default tolerances | met | CI8, R3 |
-| offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | mean +0.052 LSB, sigma 0.752 LSB, 3 sigma -2.20 to +2.31 LSB | met | CI8 |
-| offset, 300 samples (once, outside CI) | | drivers sized for 1 pF: all 300 samples, mean -0.031 LSB, sigma 0.772 LSB, 3 sigma -2.35 to +2.28 LSB, extremes -2.14 and +2.21 LSB; not run again with the lean drivers | within the limit | O2 |
-| gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | mean -0.018 %, sigma 0.023 %, 3 sigma -0.086 % to +0.050 % | met | CI8 |
-| array_gain (array configuration) | within 0.1 %, every corner, no mismatch | -0.0208 % (tt), -0.0441 % (ss_cold), -0.0505 % (ss_hot), +0.0373 % (ff_cold); DRC clean, LVS match, layout fault caught | met | CI10, CI7 |
-| array_gain_budget (stretch) | within 0.02 % | missed at every corner, largest -0.0505 % (ss_hot) | stretch | CI10, CI7 |
-| ota_gain | at least 80 dB, every corner | 103.5 dB (ss_hot) to 106.8 dB (ff_cold) | met | CI8 |
-| phase_margin | at least 60 degrees, worst slot network | 86.2 (ff_cold) to 87.1 degrees | met | CI8 |
-| cm_phase_margin | at least 45 degrees, worst slot network | 78.3 (ff_cold) to 79.6 degrees | met | CI8 |
-| booster_phase_margin | at least 45 degrees, every booster loop | 60.6 (ff_cold) to 64.6 degrees | met | CI8 |
-| settling | at most 0.25 LSB, every corner | 0.0046 (tt), 0.0044 (ss_cold), 0.045 (ss_hot), 0.0003 LSB (ff_cold) | met | CI8 |
-| startup | at most 1 LSB, every corner | 0 LSB (step 257) at the four corners | met | CI8 |
-| sine | at least 56 dB, tt | 60.35 dB (31 points, -1 dBFS) | met | CI8 |
-| power | at most 3.5 mW, tt | 2.551 mW (avdd 2.503 mW, dvdd 0.048 mW) with the routed netlist, codes 700 and 300; 2.529 mW (dvdd 0.027 mW) with the earlier Yosys netlist, and 3.540 mW with the drivers sized for 1 pF | met | CI8, CI7, CI6 |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset, the bench running the sequencer around the model | met | CI8 |
-| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 2.02 ns (ff_cold) to 3.46 ns (ss_hot); 2.04 ns to 3.04 ns at the four crossings | met | CI8, X5 |
-| agreement | at most 1 LSB, every corner | 0 LSB at the four corners (model and transistors give the same 16 codes) | met | CI8 |
-| sndr | at least 56 dB, every corner (model) | 60.85 (tt), 60.85 (ss_cold), 60.81 (ss_hot), 60.87 dB (ff_cold), 4096 points at -1 dBFS with 4 LSB of offset; the stretch of 59 dB is met too | met | CI8 |
-| dnl_stretch | at most 0.5 LSB (model, stretch) | 0.035 (tt), 0.033 (ss_cold), 0.045 (ss_hot), 0.046 LSB (ff_cold), code density over 2^20 ramp samples | met | CI8 |
-| model fault (mdac_array_c1p_square_dummy) | sndr must fail | 37.24 dB (tt), 37.37 dB (ss_cold), 37.33 dB (ss_hot), 37.20 dB (ff_cold) once the parameter benches' checks accept a working array with unequal sides; in CI8 they refused its readings at three corners and signoff did not count it caught | caught | CI10, F2, CI8 |
-| flow_setup, flow_hold, flow_violations | slack at least 0 at slow and fast with a 5 % derate, no violation | setup slack 0.076 ns (slow, the falling-edge window of track), hold slack 0.084 ns (fast, the window of c3_out), no violation; the controls change 0.437 ns to 0.774 ns after the mean clock arrival at slow and 0.184 ns to 0.322 ns at fast | met | CI8, F1 |
+| Row | Limit | Figure | Source | Status | Run |
+|---|---|---|---|---|---|
+| staircase | at most 2 LSB, every corner | 0 LSB at the four corners (all 16 codes ideal); the same 16 codes at ss_cold with reltol 1e-4 and default tolerances | schematic, extracted array | met | CI8, R3 |
+| offset | within 4 LSB at mean and 3 sigma, 30 samples, tt | mean +0.052 LSB, sigma 0.752 LSB, 3 sigma -2.20 to +2.31 LSB | schematic, extracted array | met | CI8 |
+| offset, 300 samples (once, outside CI) | | drivers sized for 1 pF: all 300 samples, mean -0.031 LSB, sigma 0.772 LSB, 3 sigma -2.35 to +2.28 LSB, extremes -2.14 and +2.21 LSB; not run again with the lean drivers | schematic, extracted array | within the limit | O2 |
+| gain_error | within 0.1 % at mean and 3 sigma, 30 samples, extracted array | mean -0.018 %, sigma 0.023 %, 3 sigma -0.086 % to +0.050 % | schematic, extracted array | met | CI8 |
+| array_gain (array configuration) | within 0.1 %, every corner, no mismatch | -0.0208 % (tt), -0.0441 % (ss_cold), -0.0505 % (ss_hot), +0.0373 % (ff_cold); DRC clean, LVS match, layout fault caught | extracted array | met | CI10, CI7 |
+| array_gain_budget (stretch) | within 0.02 % | missed at every corner, largest -0.0505 % (ss_hot) | extracted array | stretch | CI10, CI7 |
+| ota_gain | at least 80 dB, every corner | 103.5 dB (ss_hot) to 106.8 dB (ff_cold) | schematic, extracted array | met | CI8 |
+| phase_margin | at least 60 degrees, worst slot network | 86.2 (ff_cold) to 87.1 degrees | schematic, extracted array | met | CI8 |
+| cm_phase_margin | at least 45 degrees, worst slot network | 78.3 (ff_cold) to 79.6 degrees | schematic, extracted array | met | CI8 |
+| booster_phase_margin | at least 45 degrees, every booster loop | 60.6 (ff_cold) to 64.6 degrees | schematic, extracted array | met | CI8 |
+| settling | at most 0.25 LSB, every corner | 0.0046 (tt), 0.0044 (ss_cold), 0.045 (ss_hot), 0.0003 LSB (ff_cold) | schematic, extracted array | met | CI8 |
+| startup | at most 1 LSB, every corner | 0 LSB (step 257) at the four corners | schematic, extracted array | met | CI8 |
+| sine | at least 56 dB, tt | 60.35 dB (31 points, -1 dBFS) | schematic, extracted array | met | CI8 |
+| power | at most 3.5 mW, tt | 2.551 mW (avdd 2.503 mW, dvdd 0.048 mW) with the routed netlist, codes 700 and 300; 2.529 mW (dvdd 0.027 mW) with the earlier Yosys netlist, and 3.540 mW with the drivers sized for 1 pF | schematic, extracted array, routed logic netlist | met | CI8, CI7, CI6 |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset, the bench running the sequencer around the model | model (zero-delay logic bench) | met | CI8 |
+| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 2.02 ns (ff_cold) to 3.46 ns (ss_hot); 2.04 ns to 3.04 ns at the four crossings | schematic | met | CI8, X5 |
+| agreement | at most 1 LSB, every corner | 0 LSB at the four corners (model and transistors give the same 16 codes) | model against schematic with extracted array | met | CI8 |
+| sndr | at least 56 dB, every corner (model) | 60.85 (tt), 60.85 (ss_cold), 60.81 (ss_hot), 60.87 dB (ff_cold), 4096 points at -1 dBFS with 4 LSB of offset; the stretch of 59 dB is met too | model | met | CI8 |
+| dnl_stretch | at most 0.5 LSB (model, stretch) | 0.035 (tt), 0.033 (ss_cold), 0.045 (ss_hot), 0.046 LSB (ff_cold), code density over 2^20 ramp samples | model | met | CI8 |
+| model fault (mdac_array_c1p_square_dummy) | sndr must fail | 37.24 dB (tt), 37.37 dB (ss_cold), 37.33 dB (ss_hot), 37.20 dB (ff_cold) once the parameter benches' checks accept a working array with unequal sides; in CI8 they refused its readings at three corners and signoff did not count it caught | model, parameters from the faulted extracted array | caught | CI10, F2, CI8 |
+| flow_setup, flow_hold, flow_violations | slack at least 0 at slow and fast with a 5 % derate, no violation | setup slack 0.076 ns (slow, the falling-edge window of track), hold slack 0.084 ns (fast, the window of c3_out), no violation; the controls change 0.437 ns to 0.774 ns after the mean clock arrival at slow and 0.184 ns to 0.322 ns at fast | routed layout of the logic | met | CI8, F1 |
 
 The block benches give the model these parameters (P1, extracted array, every other block its
 schematic). The OTA gain of the DC sweep lies within 0.6 dB of the ota_loop row's figures at ss_hot
