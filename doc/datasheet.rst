@@ -80,6 +80,11 @@ Pins
      -
      - 3.3 V analog, 1.2 V logic, one ground
 
+Every net between adc_core and adc_sequencer joins ports of the same name, with two exceptions.
+adc_core's c7_out is driven by the sequencer's c78_top_cmi, since C7 samples the amplifier output
+whenever its top plate is on vcmi. adc_core's dacp, dacz and dacm take the sequencer's one-hot
+dac[2], dac[1] and dac[0] (the positive side's DAC bus on vrefp, vcm and vrefn).
+
 Operating conditions
 --------------------
 
@@ -125,8 +130,12 @@ the input switches. The sub-ADC resolves 1.5 bits of the sampled input just afte
 the residues of slots 1 to 7 at mid-slot, slots 1 to 8 each amplify one residue, and the flash
 resolves the eighth residue at mid-slot 9. The code is loaded into the output register, with
 data_valid high for one clock, at the start of the next conversion, about ten clock periods after
-its sampling edge. The switch drivers inside adc_core give every transmission gate at least 1.5 ns of
-break-before-make and open a capacitor's bottom-plate switches after its top-plate switches.
+its sampling edge. The switch drivers inside adc_core open a capacitor's bottom-plate switches after
+its top-plate switches. In the driver bench each driver flavour (drive 1, two tgates and 50 fF) gives
+at least 1.5 ns of break-before-make with 0.5 ns of adverse skew, at every corner. In adc_core with
+the drawn array, the sub-ADC multiplexer pair (c4_out opening against sub_input closing) falls short
+of 1.5 ns at ff_cold: 1.14 ns, against 1.55 ns at tt, with every opening control 0.5 ns late and
+every code exact (run BB1 of the README, outside CI).
 
 Performance
 -----------
@@ -228,10 +237,11 @@ ngspice has no periodic noise analysis.
      - 2.551 mW (avdd 2.503 mW, dvdd 0.048 mW)
      - transistors, extracted array, routed logic on kit cells
      - CI8
-   * - Break-before-make of every transmission gate, 0.5 ns of adverse skew
+   * - Break-before-make of each driver flavour in the driver bench (drive 1, two tgates and 50 fF),
+       0.5 ns of adverse skew
      - at least 1.5 ns, every corner
      - 2.02 ns (ff_cold) to 3.46 ns (ss_hot)
-     - transistors
+     - transistors, driver bench
      - CI8
    * - Logic bench around the model, unknown outputs after reset
      - 0 and 0

@@ -194,3 +194,22 @@ A reading of the second landing and its clean-clone CI found five more items.
      - CI10, with the model bench, the agreement steps, the flow and the routed power netlist added:
        3,532 s of wall time and about 233 CPU-minutes, against 3,579 s and 257 in CI7, still over the
        200 CPU-minutes that CI is held to (listed under ``ci_cpu_budget``)
+
+Fourth round
+------------
+
+A reading of the datasheet against the switch loads inside adc_core found one more item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The driver bench reads each flavour at drive 1 with two tgates and 50 fF, never adc_core's
+       drivers on the drawn array's wiring
+     - risk
+     - not built; the datasheet claims break-before-make for the bench's flavours only
+     - listed under ``bbm_core`` in ``signoff/pending``

@@ -53,6 +53,11 @@ The datasheet is `doc/datasheet.rst`.
 | data_valid | out | 1.2 V | high for one clock every 10 clocks, when a result is loaded |
 | avdd, dvdd, vss | supply | | 3.3 V (3.0 to 3.6), 1.2 V (1.08 to 1.32), ground |
 
+Every net between adc_core and adc_sequencer joins ports of the same name, with two exceptions.
+adc_core's c7_out is driven by the sequencer's c78_top_cmi, since C7 samples the amplifier output
+whenever its top plate is on vcmi. adc_core's dacp, dacz and dacm take the sequencer's one-hot
+dac[2], dac[1] and dac[0] (the positive side's DAC bus on vrefp, vcm and vrefn).
+
 ## Building and testing
 
 The tools are ngspice 45 with XSPICE and d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD, KLayout, Magic,
@@ -208,7 +213,14 @@ block is its schematic. The Source column says which, and the runs are named in 
 - **M1**: the model's runner alone on its ideal parameters (`doc/model.rst`);
 - **F2**: the model bench by `signoff sim` at the four corners on a copy of the working tree after
   commit c6ef126 with the model fault's patch applied and the array drawn again, and at ss_cold
-  without it, 2026-12-24.
+  without it, 2026-12-24;
+- **BB1**: break-before-make of every pair of controls in the whole converter at ff_cold and tt:
+  adc_core with the drawn array extracted (capacitance only), run by adc_sequencer, each control
+  through a kit buffer (sg13g2_buf_2 on dvdd) with 20 fF of wire, every control edge that opens a
+  switch 0.5 ns late, a 0.3 V differential input, references and vcm through 50 ohm, each device's
+  threshold judged against the voltages of the nodes that it joins. It ran directly in ngspice on
+  the circuit of CI10 (adc_core, the array and the sequencer are unchanged to commit 12444d4) from
+  a deck that is not in the repository, and was not run again.
 
 | Row | Limit | Figure | Source | Status | Run |
 |---|---|---|---|---|---|
@@ -227,7 +239,7 @@ block is its schematic. The Source column says which, and the runs are named in 
 | sine | at least 56 dB, tt | 60.35 dB (31 points, -1 dBFS) | schematic, extracted array | met | CI8 |
 | power | at most 3.5 mW, tt | 2.551 mW (avdd 2.503 mW, dvdd 0.048 mW) with the routed netlist, codes 700 and 300; 2.529 mW (dvdd 0.027 mW) with the earlier Yosys netlist, and 3.540 mW with the drivers sized for 1 pF | schematic, extracted array, routed logic netlist | met | CI8, CI7, CI6 |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs after reset, the bench running the sequencer around the model | model (zero-delay logic bench) | met | CI8 |
-| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew | 2.02 ns (ff_cold) to 3.46 ns (ss_hot); 2.04 ns to 3.04 ns at the four crossings | schematic | met | CI8, X5 |
+| break_before_make (project row) | at least 1.5 ns, every corner, 0.5 ns of adverse skew, each driver flavour in the driver bench (drive 1, two tgates and 50 fF) | 2.02 ns (ff_cold) to 3.46 ns (ss_hot); 2.04 ns to 3.04 ns at the four crossings | schematic | met | CI8, X5 |
 | agreement | at most 1 LSB, every corner | 0 LSB at the four corners (model and transistors give the same 16 codes) | model against schematic with extracted array | met | CI8 |
 | sndr | at least 56 dB, every corner (model) | 60.85 (tt), 60.85 (ss_cold), 60.81 (ss_hot), 60.87 dB (ff_cold), 4096 points at -1 dBFS with 4 LSB of offset; the stretch of 59 dB is met too | model | met | CI8 |
 | dnl_stretch | at most 0.5 LSB (model, stretch) | 0.035 (tt), 0.033 (ss_cold), 0.045 (ss_hot), 0.046 LSB (ff_cold), code density over 2^20 ramp samples | model | met | CI8 |
