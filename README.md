@@ -163,6 +163,10 @@ stops the conversion. The platform has no tap cells, and the flow places no deca
 The converter benches simulate the drawn array, extracted by signoff (capacitance only); every other
 block is its schematic. The Source column says which, and the runs are named in the last column:
 
+- **CI11**: the whole of CI on a clean clone of commit 504d431, 2026-12-24, the same way (eight
+  cores, nothing else running); its circuits, decks and logic are those of CI10, and only the
+  agreement step's record reader and the documents changed: green, both configurations SIGNOFF
+  PASS, every figure the same as in CI10;
 - **CI10**: the whole of CI on a clean clone of commit c5877b1, 2026-12-24 (`HOME=$(mktemp -d)
   CI=true bash .ci/run`, eight cores, nothing else running): green, cyclic_adc SIGNOFF PASS with its
   three faults caught and mdac_array SIGNOFF PASS; every figure of cyclic_adc is the same as in CI8;
@@ -319,6 +323,14 @@ CI10, on the final commit, took 3,532 s of wall time (01:59 to 02:59 on 2026-12-
 232.4 CPU-minutes of user time and 0.9 of system time, about 233 CPU-minutes, with both
 configurations run (its staircases 909 s to 986 s a corner, sine 1846 s, power 2195 s, offset 1723 s
 and stage_gain 1940 s for 30 samples each). It is still over the 200 that CI is held to.
+
+CI11, on commit 504d431 with the same circuits, decks and logic as CI10, took 4,909 s of wall time
+(16:54 to 18:16 on 2026-12-24, nothing else running) and printed 333.6 CPU-minutes of user time and
+1.3 of system time, about 335 CPU-minutes, with every figure the same as in CI10. Each bench took
+1.4 to 1.5 times its CI10 time (staircases 1,238 s to 1,501 s a corner, sine 2,844 s, power
+3,109 s), and the driver bench at tt, run alone by `signoff sim` in CI11's clone after it, took
+36 CPU-s against about 30 s a run in CI8, so the machine ran slower that day; the cause was not
+isolated.
 
 CI8 took 3,664 s of wall time (00:41 to 01:42 on 2026-12-24) and printed 242.7 CPU-minutes of user
 time and 0.8 of system time, about 243.5 CPU-minutes, still over the 200 that CI is held to
