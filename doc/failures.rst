@@ -312,3 +312,15 @@ showed it.
      - the window is placed at each corner after the mean clock arrival, 0.35 ns to 0.85 ns at slow
        and 0.1 ns to 0.6 ns at fast; the flow's two-corner session gets their span and the flow bench
        times each corner alone against its own window (F1: setup slack 0.076 ns, hold 0.084 ns)
+   * - Break-before-make of the sub-ADC multiplexer pair inside adc_core (c4_out opening against
+       sub_input closing): 1.14 ns at ff_cold and 1.55 ns at tt with every opening control 0.5 ns
+       late, every code exact (run BB1), short of the 1.5 ns that "Cyclic ADC architecture" gives
+       every transmission gate
+     - each driver's drive parameter counts only its switch gates, while the extracted array puts
+       129.0 fF and 131.5 fF of wiring capacitance, coupling included, on c4_out and c4_out_b (CI11's
+       extracted netlist), several times their gate load, so the late_off opening of c4_out is
+       slow; sub_input, outside the array, closes at full speed. The driver bench measures each
+       flavour at drive 1 with two tgates and 50 fF, so it cannot see this pair
+     - not built: c4_out's driver sized for its wiring, and a bench of adc_core's own drivers at
+       their drawn loads. The datasheet claims the 1.5 ns for the driver bench's flavours only, and
+       the pair stands under ``bbm_core`` in ``signoff/pending``
